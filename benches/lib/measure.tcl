@@ -1,0 +1,96 @@
+# cendel bench measurements
+
+namespace eval measure {}
+
+# read a wrdata file: time column followed by value columns, pairs repeated
+proc measure::read_wrdata {path ncols} {
+    if {![file exists $path]} { error "missing simulation output $path" }
+    set f [open $path]
+    set rows {}
+    while {[gets $f line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 2 * $ncols} { close $f; error "garbled line in $path: $line" }
+        set row [list [lindex $fields 0]]
+        for {set i 1} {$i < [llength $fields]} {incr i 2} {
+            set value [lindex $fields $i]
+            if {![string is double -strict $value]} { close $f; error "garbled value in $path: $value" }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    close $f
+    if {[llength $rows] < 2} { error "no samples in $path" }
+    return $rows
+}
+
+# interpolate column col of rows at time t
+proc measure::at {rows col t} {
+    set lo 0
+    set hi [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows $lo 0] || $t > [lindex $rows $hi 0]} {
+        error "time $t outside the simulated span"
+    }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $rows $mid 0] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $rows $lo 0]
+    set t1 [lindex $rows $hi 0]
+    set v0 [lindex $rows $lo $col]
+    set v1 [lindex $rows $hi $col]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# trilevel symbol from the two comparator bits: 11 is +1, 01 is 0, 00 is -1, 10 no code
+proc measure::level {qh ql} {
+    if {$qh && $ql} { return 1 }
+    if {!$qh && !$ql} { return -1 }
+    return 0
+}
+
+# sinc2 count: triangular weights 1..M..1 over 2M-1 symbols
+proc measure::sinc2_count {symbols m} {
+    if {[llength $symbols] < 2 * $m - 1} {
+        error "sinc2 of length $m needs [expr {2 * $m - 1}] symbols, got [llength $symbols]"
+    }
+    set count 0
+    for {set j 0} {$j < 2 * $m - 1} {incr j} {
+        set weight [expr {$j < $m ? $j + 1 : 2 * $m - 1 - $j}]
+        incr count [expr {$weight * [lindex $symbols $j]}]
+    }
+    return $count
+}
+
+# decimated value in mV for a differential reference vref_mv
+proc measure::sinc2_mv {count m vref_mv} {
+    return [expr {double($count) * $vref_mv / ($m * $m)}]
+}
+
+# worst-case sinc2 error bound in mV, 2 Vref / M^2
+proc measure::sinc2_bound_mv {m vref_mv} {
+    return [expr {2.0 * $vref_mv / ($m * $m)}]
+}
+
+# a SAR decision is correct when it lowers the code for a positive offset and raises it
+# for a negative one; an offset inside the bound counts either way
+proc measure::decision_correct {code_before code_after offset_mv bound_mv} {
+    if {abs($offset_mv) <= $bound_mv} { return 1 }
+    if {$code_after == $code_before} { return 0 }
+    set lowered [expr {$code_after < $code_before}]
+    return [expr {$lowered == ($offset_mv > 0)}]
+}
+
+# six-bit code from pin voltages, msb first, against a logic threshold
+proc measure::code {voltages threshold} {
+    set code 0
+    foreach v $voltages { set code [expr {2 * $code + ($v > $threshold)}] }
+    return $code
+}
+
+# mean of a list
+proc measure::mean {values} {
+    if {[llength $values] == 0} { error "mean of no values" }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}

@@ -1,0 +1,169 @@
+# cendel whole-circuit deck
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval wholechip {
+    variable period 390.625e-9
+    variable clock_start 5.5e-6
+    variable release_cycle 24.25
+    variable threshold 0.6
+}
+
+# corner environment; a missing variable is an error
+proc wholechip::env {name} {
+    if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+
+# time of the rising clock edge of cycle n
+proc wholechip::edge {n} {
+    variable period
+    variable clock_start
+    return [expr {$clock_start + $n * $period}]
+}
+
+# build the compiled logic for d_cosim if it is missing
+proc wholechip::logic_image {root} {
+    set image [file join $root build rtl cendel_cal.vvp]
+    if {![file exists $image]} {
+        error "missing $image: run make rtl first"
+    }
+    return $image
+}
+
+# deck text: models, cells, parents, supplies, reference, clocks and the logic
+proc wholechip::deck {title root vin bypass code force_lines stop_time probes} {
+    variable period
+    variable clock_start
+    variable release_cycle
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set image [logic_image $root]
+    set vddd [env SIGNOFF_VDDD]
+    set half_vddd [expr {$vddd / 2.0}]
+    set release [edge $release_cycle]
+    set half [expr {$period / 2.0}]
+    set high [expr {$half - 2e-9}]
+    set vinp [expr {1.65 + $vin / 2.0}]
+    set vinn [expr {1.65 - $vin / 2.0}]
+    set bits {}
+    for {set i 5} {$i >= 0} {incr i -1} { lappend bits [expr {($code >> $i) & 1 ? "{vddd}" : "0"}] }
+
+    set text "* $title
+.include $header
+.include $netlist
+.include [file join $root cells top cendel_int.spice]
+.include [file join $root cells top cendel_quant.spice]
+.include [file join $root cells top cendel_core.spice]
+
+* supplies ramp from zero
+vdda_src vdda_s 0 pwl 0 0 5u {vdd}
+rdda vdda_s vdda 0.5
+vddd_src vddd_s 0 pwl 0 0 5u {vddd}
+rddd vddd_s vddd 0.5
+
+* reference through its pins, decoupled off chip
+vrefp_src refp_s 0 pwl 0 0 5u 2.25
+rrefp refp_s refp_b 10
+lrefp refp_b refp 5n
+vrefn_src refn_s 0 pwl 0 0 5u 1.05
+rrefn refn_s refn_b 10
+lrefn refn_b refn 5n
+cref refp_b refn_b 100n
+
+* bridge output at the input
+vinp_src vinp_s 0 pwl 0 0 5u $vinp
+rinp vinp_s vinp 1k
+vinn_src vinn_s 0 pwl 0 0 5u $vinn
+rinn vinn_s vinn 1k
+
+* clocks in phase, 50 ohm and 2 ns edges
+vclka_src clka_s 0 pulse 0 {vdd} $clock_start 2n 2n $high $period
+rclka clka_s clka 50
+vclkd_src clkd_s 0 pulse 0 {vddd} $clock_start 2n 2n $high $period
+rclkd clkd_s clkd 50
+vrst_src rst_s 0 pwl 0 0 $release 0 [expr {$release + 2e-9}] {vddd}
+rrst rst_s rst 50
+vbyp_src byp_s 0 [expr {$bypass ? "{vddd}" : "0"}]
+rbyp byp_s byp 50
+"
+    foreach i {5 4 3 2 1 0} value $bits {
+        append text "vcode${i}_src cin${i}_s 0 $value\nrcode${i} cin${i}_s cin${i} 50\n"
+    }
+    append text "
+* analog core
+xcore vdda 0 vddd 0 vinp vinn refp refn clka qh ql
++ trim5 trim4 trim3 trim2 trim1 trim0 calshort intrst cendel_core
+
+* calibration logic through d_cosim, one vector each way
+abin \[clkd rst byp cin5 cin4 cin3 cin2 cin1 cin0 qh ql\]
++ \[d_clk d_rst d_byp d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_qh d_ql\] to_logic
+.model to_logic adc_bridge in_low=$half_vddd in_high=$half_vddd rise_delay=50p fall_delay=50p
+acal \[d_ql d_qh d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_byp d_rst d_clk\]
++ \[o_d1 o_d0 o_done o_ir o_cs o_t5 o_t4 o_t3 o_t2 o_t1 o_t0\] cal_logic
+.model cal_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]
+about \[o_t5 o_t4 o_t3 o_t2 o_t1 o_t0 o_cs o_ir o_done\]
++ \[l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_cs l_ir done\] from_logic
+.model from_logic dac_bridge out_low=0 out_high=$vddd t_rise=200p t_fall=200p
+
+* logic output drive
+rdt5 l_t5 trim5 1k
+rdt4 l_t4 trim4 1k
+rdt3 l_t3 trim3 1k
+rdt2 l_t2 trim2 1k
+rdt1 l_t1 trim1 1k
+rdt0 l_t0 trim0 1k
+rdcs l_cs calshort 1k
+rdir l_ir intrst 1k
+$force_lines
+.control
+set num_threads=1
+save [join $probes { }]
+tran 1n $stop_time uic
+wrdata out.txt [join $probes { }]
+.endc
+.end
+"
+    return $text
+}
+
+# run ngspice on a deck in the current folder; any failure is an error
+proc wholechip::run {deck_text} {
+    set f [open run.sp w]
+    puts $f $deck_text
+    close $f
+    puts "running ngspice on [pwd]/run.sp"
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    set f [open run.log]
+    set log [read $f]
+    close $f
+    if {$status} { error "ngspice failed: $message" }
+    if {[regexp -line {^.*(Error|error:|Fatal|simulation\(s\) aborted|Timestep too small).*$} $log line]} {
+        error "ngspice reported: $line"
+    }
+    if {![file exists out.txt]} { error "ngspice wrote no out.txt" }
+}
+
+# symbols from the 1.2 V pins at the falling clock edges of the given cycles
+proc wholechip::symbols {rows qh_col ql_col first count} {
+    variable period
+    variable threshold
+    set symbols {}
+    for {set n $first} {$n < $first + $count} {incr n} {
+        set t [expr {[edge $n] + $period / 2.0 - 3e-9}]
+        lappend symbols [measure::level [expr {[measure::at $rows $qh_col $t] > $threshold}] \
+                                         [expr {[measure::at $rows $ql_col $t] > $threshold}]]
+    }
+    return $symbols
+}
+
+# differential x1 at the ends of phase 1, averaged over cycles
+proc wholechip::x1_mv {rows p_col n_col cycles} {
+    variable period
+    set values {}
+    foreach n $cycles {
+        set t [expr {[edge $n] + $period / 2.0 - 6e-9}]
+        lappend values [expr {1e3 * ([measure::at $rows $p_col $t] - [measure::at $rows $n_col $t])}]
+    }
+    return [measure::mean $values]
+}

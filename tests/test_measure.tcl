@@ -1,0 +1,82 @@
+# cendel measurement tests
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass $name"
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+# constant symbols give M^2 times the level
+set ones [lrepeat 91 1]
+check "sinc2 of +1 is M^2" {[measure::sinc2_count $ones 46] == 2116}
+check "sinc2 of -1 is -M^2" {[measure::sinc2_count [lrepeat 91 -1] 46] == -2116}
+check "full scale is vref" {abs([measure::sinc2_mv 2116 46 1200.0] - 1200.0) < 1e-9}
+
+# a quarter-density stream reads a quarter of vref, within the bound
+set stream {}
+for {set i 0} {$i < 191} {incr i} { lappend stream [expr {$i % 4 == 0 ? 1 : 0}] }
+set value [measure::sinc2_mv [measure::sinc2_count $stream 96] 96 1200.0]
+check "quarter density reads 300 mV" {abs($value - 300.0) <= [measure::sinc2_bound_mv 96 1200.0]}
+check "bound at M = 46 is 1.13 mV" {abs([measure::sinc2_bound_mv 46 1200.0] - 1.134) < 0.001}
+
+# the weights peak in the middle: one +1 there outweighs one at the edge
+set middle [lrepeat 91 0]
+lset middle 45 1
+set edge [lrepeat 91 0]
+lset edge 0 1
+check "middle weight is M" {[measure::sinc2_count $middle 46] == 46}
+check "edge weight is 1" {[measure::sinc2_count $edge 46] == 1}
+
+# too few symbols fail
+check "short stream fails" {[fails {measure::sinc2_count [lrepeat 90 1] 46}]}
+
+# symbol decoding
+check "11 is +1" {[measure::level 1 1] == 1}
+check "01 is 0" {[measure::level 0 1] == 0}
+check "00 is -1" {[measure::level 0 0] == -1}
+
+# decisions in both directions, and ties
+check "positive offset lowers code" {[measure::decision_correct 32 16 5.0 1.13] == 1}
+check "positive offset raising code is wrong" {[measure::decision_correct 32 48 5.0 1.13] == 0}
+check "negative offset raises code" {[measure::decision_correct 32 48 -5.0 1.13] == 1}
+check "negative offset lowering code is wrong" {[measure::decision_correct 32 16 -5.0 1.13] == 0}
+check "tie counts either way" {[measure::decision_correct 32 48 0.9 1.13] == 1}
+
+# codes msb first
+check "code 32" {[measure::code {1.2 0 0 0 0 0} 0.6] == 32}
+check "code 17" {[measure::code {0 1.2 0 0 0 1.2} 0.6] == 17}
+
+# interpolation and garbled input
+set dir [file join [pwd] build tests]
+file mkdir $dir
+set path [file join $dir wrdata.txt]
+set f [open $path w]
+puts $f " 0.0 1.0"
+puts $f " 1.0 3.0"
+close $f
+set rows [measure::read_wrdata $path 1]
+check "interpolates midway" {abs([measure::at $rows 1 0.25] - 1.5) < 1e-12}
+check "outside span fails" {[fails {measure::at $rows 1 2.0}]}
+set f [open $path w]
+puts $f " 0.0 1.0"
+puts $f " 1.0 abc"
+close $f
+check "garbled value fails" {[fails {measure::read_wrdata $path 1}]}
+check "missing file fails" {[fails {measure::read_wrdata [file join $dir none.txt] 1}]}
+check "mean of nothing fails" {[fails {measure::mean {}}]}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
