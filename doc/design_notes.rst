@@ -37,3 +37,14 @@ Whole-circuit run time
 
 No tt mod_run has run yet, because cendel_ota, cendel_bias, cendel_trimdac and cendel_lsup are not
 finished. Its time is recorded here once it has run.
+
+Amplifier first cut
+-------------------
+
+The first cendel_ota biases up in a clocked transient at tt (3.3 V, 2 pF per output, no feedback):
+the outputs sit at 1.642 V against VCM, and the amplifier draws 249.8 uA, at its 250 uA budget. Two
+faults are known and not fixed yet. The current has no margin because the second stage takes
+2 x 60 uA, so it is to drop to 2 x 50 uA with the non-dominant pole checked again. The fold nodes sit
+at 0.16 V, which leaves the 40 uA sinks near triode, because the cascode bias diode sets the cascode
+gates too low; a narrower diode is to lift them to about 0.3 V. Its gain, phase margins and gm1 are
+not measured yet, because ota_dc and ota_ac are not written.
