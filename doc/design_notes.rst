@@ -48,3 +48,11 @@ faults are known and not fixed yet. The current has no margin because the second
 at 0.16 V, which leaves the 40 uA sinks near triode, because the cascode bias diode sets the cascode
 gates too low; a narrower diode is to lift them to about 0.3 V. Its gain, phase margins and gm1 are
 not measured yet, because ota_dc and ota_ac are not written.
+
+Start-up figure to check
+------------------------
+
+The first startup bench reports t_start_us = 0.0 at tt, so the bias current is already within 5% of
+its final value when the supply ramp passes 90%. The row is met on that figure, but a bias that
+tracks a 5 us ramp this closely needs a look at the waveform and at a faster ramp before the figure
+is trusted.
