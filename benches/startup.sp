@@ -38,6 +38,10 @@ if t_start < 0
   let t_start = 0
 end
 echo "t_start_us = $&t_start"
+let ihalf = 0.5*ifinal
+meas tran thalf when i(vm1)=$&ihalf rise=1
+let t_half_us = thalf*1e6
+echo "t_half_from_zero_us = $&t_half_us"
 let iota1_ua = ifinal*1e6
 echo "ib_ota1_ua = $&iota1_ua"
 meas tran isup avg i(vsup) from=25u to=29u

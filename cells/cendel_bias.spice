@@ -3,11 +3,12 @@
 * Set core PMOS width per uA here; it must match the first amplifier's input pair density.
 .param wp_per_ua = 1u
 .param i_core = 10
+.param rb_len = 122u
 
 * constant-gm core
 xmp1 pg pg vdda vdda sg13_hv_pmos w={wp_per_ua*i_core} l=1u ng=2 ; same density and L as the input pair
 xmp2 ng pg ps ps sg13_hv_pmos w={4*wp_per_ua*i_core} l=1u ng=8 ; K = 4, n-well on its source like the pair
-xrb vdda ps vssa rppd w=2u l=36u b=0 ; R_B sets gm = 1/R_B scale for 10 uA
+xrb vdda ps vssa rppd w=2u l={rb_len} b=0 ; R_B for 10 uA per branch
 xmn1 ng ng vssa vssa sg13_hv_nmos w=4u l=2u ng=2 ; L=2u for mirror accuracy
 xmn2 pg ng vssa vssa sg13_hv_nmos w=4u l=2u ng=2 ; matched to xmn1
 

@@ -52,7 +52,17 @@ not measured yet, because ota_dc and ota_ac are not written.
 Start-up figure to check
 ------------------------
 
-The first startup bench reports t_start_us = 0.0 at tt, so the bias current is already within 5% of
-its final value when the supply ramp passes 90%. The row is met on that figure, but a bias that
-tracks a 5 us ramp this closely needs a look at the waveform and at a faster ramp before the figure
-is trusted.
+The startup bench reports t_start_us = 0 at tt, ss_cold and ff_hot, because the core starts during
+the 5 us ramp, before the supply reaches 90%. The figure is clipped at zero. The bench also prints
+t_half_from_zero_us, which is 2.51 us at tt, so the start is seen. A faster ramp is needed before
+the figure says much, and the zero-current state without the start-up devices is not checked yet.
+
+Bias current spread
+-------------------
+
+The constant-gm core in strong inversion gives 10.19 uA on ib_ota1 at tt, 7.13 uA at ss_cold and
+15.59 uA at ff_hot, and the bias draws 70.4 uA at ff_hot against its 60 uA budget (46.3 uA at tt).
+Both R_B and the mobility move the current of a strong-inversion core. A first try with
+R_B = 4.7 kohm gave 81 uA a branch for the same reason. The fix is a lower core current, or wider
+core devices in weak inversion. The core's W per uA must then follow the amplifier's input pair,
+whose present density gives less gm1 than the 300 uS aimed at.
