@@ -99,7 +99,7 @@ xcore vdda 0 vddd 0 vinp vinn refp refn clka qh ql
 abin \[clkd rst byp cin5 cin4 cin3 cin2 cin1 cin0 qh ql\]
 + \[d_clk d_rst d_byp d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_qh d_ql\] to_logic
 .model to_logic adc_bridge in_low=$half_vddd in_high=$half_vddd rise_delay=50p fall_delay=50p
-acal \[d_ql d_qh d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_byp d_rst d_clk\]
+acal \[d_ql d_qh d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_byp d_rst d_clk\]
 + \[o_d1 o_d0 o_done o_ir o_cs o_t5 o_t4 o_t3 o_t2 o_t1 o_t0\] cal_logic
 .model cal_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]
 about \[o_t5 o_t4 o_t3 o_t2 o_t1 o_t0 o_cs o_ir o_done\]
