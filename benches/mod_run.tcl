@@ -6,36 +6,51 @@ cd [wholechip::env SIGNOFF_DIR]
 
 set m 46
 set vref_mv 1200.0
+set a1 0.25
 set bound_mv [measure::sinc2_bound_mv $m $vref_mv]
 set release $wholechip::release_cycle
+set first_symbol [expr {int($release) + 7}]
 
-# After the second decision the bench takes the code pins over through 10 ohm, with
-# int_rst and cal_short high, so that the same amplifier draw is measured at both trial
-# codes of the second step.
-set force_cycle 222
-set window 16
+# After the second decision the bench takes the logic's pins over through 10 ohm, holds
+# int_rst and cal_short high, and steps the code through every trial code of the first
+# two steps, so that the offset at each code in force comes from the same mismatch draw.
+set force_cycle [expr {int($release) + 198}]
+set hold 4
+set trial_codes {16 48 8 24 40 56}
 set vddd [wholechip::env SIGNOFF_VDDD]
 set t_force [wholechip::edge $force_cycle]
-set t_second [wholechip::edge [expr {$force_cycle + $window}]]
-set stop [wholechip::edge [expr {$force_cycle + 2 * $window}]]
+set stop [wholechip::edge [expr {$force_cycle + $hold * [llength $trial_codes]}]]
+
+# build the takeover sources
 set force "
 * bench takeover of the logic pins
 vforce_ctl fctl 0 pwl 0 0 $t_force 0 [expr {$t_force + 1e-9}] 1
-vf_t5 f_t5 0 pwl 0 0 $t_second 0 [expr {$t_second + 1e-9}] $vddd
-vf_t4 f_t4 0 $vddd
 vf_lo f_lo 0 0
 vf_hi f_hi 0 $vddd
 "
-foreach {pin source} {trim5 f_t5 trim4 f_t4 trim3 f_lo trim2 f_lo trim1 f_lo trim0 f_lo calshort f_hi intrst f_hi} {
-    append force "rf_$pin $source $pin r='v(fctl) > 0.5 ? 10 : 1e12'\n"
+for {set bit 5} {$bit >= 0} {incr bit -1} {
+    set points "0 0"
+    set k 0
+    foreach code $trial_codes {
+        set t [wholechip::edge [expr {$force_cycle + $hold * $k}]]
+        set level [expr {($code >> $bit) & 1 ? $vddd : 0}]
+        append points " $t [lindex [split $points] end] [expr {$t + 1e-9}] $level"
+        incr k
+    }
+    append force "vf_t$bit f_t$bit 0 pwl $points\n"
+    append force "rf_trim$bit f_t$bit trim$bit r='v(fctl) > 0.5 ? 10 : 1e12'\n"
+}
+foreach pin {calshort intrst} {
+    append force "rf_$pin f_hi $pin r='v(fctl) > 0.5 ? 10 : 1e12'\n"
 }
 
 set probes {v(qh) v(ql) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xcore.x1p) v(xcore.x1n)}
 puts "mod_run: calibration from reset, corner [wholechip::env SIGNOFF_CORNER], seed [wholechip::env SIGNOFF_SEED]"
+puts "mod_run: reset released at cycle $release, bench takes the pins at cycle $force_cycle"
 wholechip::run [wholechip::deck "cendel mod_run" $root 0.0 0 0 $force $stop $probes]
 set rows [measure::read_wrdata out.txt [llength $probes]]
 
-# code on the pins a quarter period after each rising edge
+# code on the pins a quarter period after a rising edge
 proc code_at {rows n} {
     set t [expr {[wholechip::edge $n] + $wholechip::period / 4.0}]
     set volts {}
@@ -43,42 +58,61 @@ proc code_at {rows n} {
     return [measure::code $volts $wholechip::threshold]
 }
 
+# amplifier offset V(inp) - V(inn) while int_rst holds: x1 is minus the offset
+proc offset_mv {rows cycles} {
+    return [expr {-[wholechip::x1_mv $rows 9 10 $cycles]}]
+}
+
+# find the first two decisions
+set start_code [code_at $rows [expr {int($release) + 1}]]
 set codes {}
 set changes {}
-set previous [code_at $rows [expr {int($release) + 1}]]
+set previous $start_code
 for {set n [expr {int($release) + 1}]} {$n < $force_cycle} {incr n} {
     set code [code_at $rows $n]
     if {$code != $previous} { lappend changes $n; lappend codes $code }
     set previous $code
 }
-puts "code changes at cycles $changes to codes $codes"
+puts "mod_run: code $start_code at release, changes at cycles $changes to codes $codes"
 if {[llength $changes] < 2} { error "fewer than two SAR decisions before cycle $force_cycle" }
-set code_1 [lindex $codes 0]
-set code_2 [lindex $codes 1]
-set trial [code_at $rows [expr {int($release) + 1}]]
+lassign $codes code_1 code_2
 
-# offsets at the code in force, from int_rst holds of the same run
-set offset_32 [wholechip::x1_mv $rows 9 10 [list 19 20 21 22 23]]
-set offset_16 [wholechip::x1_mv $rows 9 10 [list [expr {$force_cycle + 11}] [expr {$force_cycle + 12}] [expr {$force_cycle + 13}] [expr {$force_cycle + 14}]]]
-set offset_48 [wholechip::x1_mv $rows 9 10 [list [expr {$force_cycle + $window + 11}] [expr {$force_cycle + $window + 12}] [expr {$force_cycle + $window + 13}] [expr {$force_cycle + $window + 14}]]]
-set offset_trial [expr {$code_1 == 16 ? $offset_16 : ($code_1 == 48 ? $offset_48 : "")}]
-if {$offset_trial eq ""} { error "first decision went to code $code_1, not 16 or 48" }
+# offsets at each code, read in the last two cycles of each hold
+set offsets [dict create 32 [offset_mv $rows [list [expr {int($release) - 3}] [expr {int($release) - 2}]]]]
+set k 0
+foreach code $trial_codes {
+    set last [expr {$force_cycle + $hold * ($k + 1) - 1}]
+    set read_code [code_at $rows $last]
+    if {$read_code != $code} { error "pins read code $read_code during the hold at code $code" }
+    dict set offsets $code [offset_mv $rows [list [expr {$last - 1}] $last]]
+    incr k
+}
+foreach code [list $code_1 $code_2] {
+    if {![dict exists $offsets $code]} { error "decision went to code $code, which the bench did not hold" }
+}
 
-set correct [expr {[measure::decision_correct $trial $code_1 $offset_32 $bound_mv] + \
-                   [measure::decision_correct $code_1 $code_2 $offset_trial $bound_mv]}]
+set correct [expr {[measure::decision_correct $start_code $code_1 [dict get $offsets $start_code] \
+                        [dict get $offsets $code_1] $bound_mv] + \
+                   [measure::decision_correct $code_1 $code_2 [dict get $offsets $code_1] \
+                        [dict get $offsets $code_2] $bound_mv]}]
 
-# bitstream offset of the first step at code 32
-set first [expr {int($release) + 7}]
-set count [measure::sinc2_count [wholechip::symbols $rows 1 2 $first [expr {2 * $m - 1}]] $m]
-set bitstream_mv [measure::sinc2_mv $count $m $vref_mv]
+# offset that the loop sees over the first step, at code 32
+set symbols [wholechip::symbols $rows 1 2 $first_symbol [expr {2 * $m - 1}]]
+set count [measure::sinc2_count $symbols $m]
+set x1_start [wholechip::x1_mv $rows 9 10 [list $first_symbol]]
+set x1_end [wholechip::x1_mv $rows 9 10 [list [expr {$first_symbol + 2 * $m - 1}]]]
+set loop_mv [measure::window_offset_mv $symbols $x1_start $x1_end $a1 $vref_mv]
 
-puts "offset_32_mv = [format %.4f $offset_32]"
-puts "offset_16_mv = [format %.4f $offset_16]"
-puts "offset_48_mv = [format %.4f $offset_48]"
+puts "code_at_release = $start_code"
+foreach code [lsort -integer [dict keys $offsets]] {
+    puts "offset_${code}_mv = [format %.4f [dict get $offsets $code]]"
+}
 puts "decision_1_code = $code_1"
 puts "decision_2_code = $code_2"
 puts "tie_bound_1_mv = [format %.4f $bound_mv]"
 puts "tie_bound_2_mv = [format %.4f $bound_mv]"
-puts "bitstream_offset_mv = [format %.4f [expr {$bitstream_mv - $offset_32}]]"
+puts "first_count = $count"
+puts "loop_offset_mv = [format %.4f $loop_mv]"
+puts "bitstream_offset_mv = [format %.4f [expr {$loop_mv - [dict get $offsets 32]}]]"
 puts "sar_correct = $correct"
 puts "sar_cycles = [format %.2f [expr {[lindex $changes 1] - $release}]]"

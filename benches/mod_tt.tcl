@@ -9,7 +9,7 @@ set m 96
 set vref_mv 1200.0
 set first 27
 set stop [wholechip::edge [expr {$first + 2 * $m + 2}]]
-set probes {v(qh) v(ql) v(intrst) i(vdda_src)}
+set probes {v(qh) v(ql) v(intrst) i(vdda_src) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
 
 puts "mod_tt: 0.3 V DC, code 32, corner [wholechip::env SIGNOFF_CORNER]"
 wholechip::run [wholechip::deck "cendel mod_tt" $root 0.3 1 32 "" $stop $probes]
@@ -23,6 +23,11 @@ for {set n 20} {$n < 40} {incr n} {
 }
 if {$start < 0} { error "int_rst never fell after reset release" }
 puts "int_rst low from cycle $start"
+
+# code read back from the trim pins in the conversion window
+set volts {}
+foreach col {5 6 7 8 9 10} { lappend volts [measure::at $rows $col [wholechip::edge [expr {$start + 1}]]] }
+set code [measure::code $volts $wholechip::threshold]
 
 set symbols [wholechip::symbols $rows 1 2 $start [expr {2 * $m - 1}]]
 set count [measure::sinc2_count $symbols $m]
@@ -43,6 +48,7 @@ foreach row $rows {
 }
 set iavdd_ua [expr {-1e6 * $charge / ($t1 - $t0)}]
 
+puts "code_read = $code"
 puts "sinc2_count = $count"
 puts "dc_value_mv = [format %.4f $value_mv]"
 puts "dc_error_mv = [format %.4f [expr {abs($value_mv - 300.0)}]]"

@@ -48,12 +48,22 @@ check "11 is +1" {[measure::level 1 1] == 1}
 check "01 is 0" {[measure::level 0 1] == 0}
 check "00 is -1" {[measure::level 0 0] == -1}
 
-# decisions in both directions, and ties
-check "positive offset lowers code" {[measure::decision_correct 32 16 5.0 1.13] == 1}
-check "positive offset raising code is wrong" {[measure::decision_correct 32 48 5.0 1.13] == 0}
-check "negative offset raises code" {[measure::decision_correct 32 48 -5.0 1.13] == 1}
-check "negative offset lowering code is wrong" {[measure::decision_correct 32 16 -5.0 1.13] == 0}
-check "tie counts either way" {[measure::decision_correct 32 48 0.9 1.13] == 1}
+# decisions in both directions, ties, and a reversed trim polarity
+check "positive offset lowers code" {[measure::decision_correct 32 16 5.0 -6.2 1.13] == 1}
+check "positive offset raising code is wrong" {[measure::decision_correct 32 48 5.0 16.2 1.13] == 0}
+check "negative offset raises code" {[measure::decision_correct 32 48 -5.0 6.2 1.13] == 1}
+check "negative offset lowering code is wrong" {[measure::decision_correct 32 16 -5.0 -16.2 1.13] == 0}
+check "reversed polarity is wrong" {[measure::decision_correct 32 16 5.0 16.2 1.13] == 0}
+check "reversed polarity, negative offset, is wrong" {[measure::decision_correct 32 48 -5.0 -16.2 1.13] == 0}
+check "tie counts either way" {[measure::decision_correct 32 48 0.9 12.1 1.13] == 1}
+check "just outside the bound is judged" {[measure::decision_correct 32 48 1.2 12.4 1.13] == 0}
+check "unchanged code is wrong" {[measure::decision_correct 32 32 5.0 5.0 1.13] == 0}
+
+# window offset: mean level plus x1 drift over a1
+check "quarter density reads 300 mV" {abs([measure::window_offset_mv {1 0 0 0} 0.0 0.0 0.25 1200.0] - 300.0) < 1e-9}
+check "x1 drift adds its share" {abs([measure::window_offset_mv {0 0 0 0} 10.0 11.0 0.25 1200.0] - 1.0) < 1e-9}
+check "x1 drift sign" {abs([measure::window_offset_mv {0 0 0 0} 11.0 10.0 0.25 1200.0] + 1.0) < 1e-9}
+check "empty window fails" {[fails {measure::window_offset_mv {} 0.0 0.0 0.25 1200.0}]}
 
 # codes msb first
 check "code 32" {[measure::code {1.2 0 0 0 0 0} 0.6] == 32}

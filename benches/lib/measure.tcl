@@ -73,13 +73,25 @@ proc measure::sinc2_bound_mv {m vref_mv} {
     return [expr {2.0 * $vref_mv / ($m * $m)}]
 }
 
-# a SAR decision is correct when it lowers the code for a positive offset and raises it
-# for a negative one; an offset inside the bound counts either way
-proc measure::decision_correct {code_before code_after offset_mv bound_mv} {
-    if {abs($offset_mv) <= $bound_mv} { return 1 }
+# A SAR decision is correct when the offset at the code in force lay inside the step's
+# bound, or when the code moved the way the offset's sign asks and the offset measured at
+# the new code moved against that sign. The second half catches a reversed trim polarity.
+proc measure::decision_correct {code_before code_after offset_before_mv offset_after_mv bound_mv} {
+    if {abs($offset_before_mv) <= $bound_mv} { return 1 }
     if {$code_after == $code_before} { return 0 }
-    set lowered [expr {$code_after < $code_before}]
-    return [expr {$lowered == ($offset_mv > 0)}]
+    set positive [expr {$offset_before_mv > 0}]
+    if {($code_after < $code_before) != $positive} { return 0 }
+    set moved [expr {$offset_after_mv - $offset_before_mv}]
+    if {$moved == 0} { return 0 }
+    return [expr {($moved < 0) == $positive}]
+}
+
+# offset seen by the loop over a window: mean DAC level plus x1's drift per cycle over a1
+proc measure::window_offset_mv {symbols x1_start_mv x1_end_mv a1 vref_mv} {
+    set n [llength $symbols]
+    if {$n == 0} { error "offset over an empty window" }
+    return [expr {$vref_mv * [tcl::mathop::+ {*}$symbols] / double($n) \
+                  + ($x1_end_mv - $x1_start_mv) / ($a1 * $n)}]
 }
 
 # six-bit code from pin voltages, msb first, against a logic threshold
