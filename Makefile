@@ -30,6 +30,7 @@ corners: rtl
 
 test:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_trimsweep.tcl
 
 # what CI runs
 check: rtl test

@@ -1,0 +1,248 @@
+# cendel trim sweep, 64 codes in one run
+source [file join [file dirname [info script]] lib trimsweep.tcl]
+
+namespace eval trim {
+    variable period 390.625e-9
+    variable ramp 2e-6
+    variable clock_start 2.5e-6
+    variable cycles 36
+    variable window 400e-9
+    variable average 50e-9
+    variable early 100e-9
+}
+
+# corner environment; a missing variable is an error
+proc trim::env {name} {
+    if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+
+# times of the sweep: hold from the last phase 2, then one window per code
+proc trim::hold_time {} {
+    variable period
+    variable clock_start
+    variable cycles
+    return [expr {$clock_start + ($cycles - 1) * $period + 300e-9}]
+}
+
+proc trim::window_end {code} {
+    variable window
+    return [expr {[hold_time] + 500e-9 + ($code + 1) * $window}]
+}
+
+# code source: code 32 until the sweep, then code k in window k
+proc trim::code_source {bit} {
+    variable ramp
+    variable window
+    set level [expr {(32 >> $bit) & 1}]
+    set points "0 0 $ramp [expr {$level ? "{vddd}" : "0"}]"
+    for {set code 0} {$code < 64} {incr code} {
+        set next [expr {($code >> $bit) & 1}]
+        if {$next == $level} continue
+        set t [expr {[window_end $code] - $window}]
+        set from [expr {$level ? "{vddd}" : "0"}]
+        set to [expr {$next ? "{vddd}" : "0"}]
+        append points "\n+ $t $from [expr {$t + 2e-9}] $to"
+        set level $next
+    }
+    return "vcode$bit cin${bit}_s 0 pwl $points\nrcode$bit cin${bit}_s cin$bit 50\n"
+}
+
+# deck text: bias, amplifier, trim DAC and level shifters, CMFB settle, then the code sweep
+proc trim::deck {} {
+    variable period
+    variable ramp
+    variable clock_start
+    variable cycles
+    variable average
+    variable early
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set edge 2e-9
+    set ph1_start [expr {$clock_start + 2e-9}]
+    set ph2_start [expr {$clock_start - 10.3e-9}]
+    set hold [hold_time]
+    set stop [window_end 63]
+    set settled_from [expr {$clock_start + ($cycles - 2) * $period}]
+    set settled_to [expr {$settled_from + $period}]
+
+    set text "* cendel trim sweep
+.include $header
+.include $netlist
+.option optran 0 0 0
+
+* supplies ramp from zero, the trim DAC through its own meter
+vdda_src vdda_s 0 pwl 0 0 $ramp {vdd}
+rdda vdda_s vdda 0.5
+vddd_src vddd_s 0 pwl 0 0 $ramp {vddd}
+rddd vddd_s vddd 0.5
+vmeter_trim vdda vdda_trim 0
+
+* reference through its pins, decoupled off chip
+vrefp_src refp_s 0 pwl 0 0 $ramp 2.25
+rrefp refp_s refp_b 10
+lrefp refp_b refp 5n
+vrefn_src refn_s 0 pwl 0 0 $ramp 1.05
+rrefn refn_s refn_b 10
+lrefn refn_b refn 5n
+cref refp_b refn_b 100n
+
+* common mode, decoupled as on chip
+vvcm_src vcm_s 0 pwl 0 0 $ramp 1.65
+rvcm vcm_s vcm 1k
+cvcm vcm 0 20p
+
+* master bias, the second amplifier's share into its diode
+xbias ib_ota1 ib_ota2 ib_trim 0 vdda 0 cendel_bias
+xload2 ib_ota2 ib_ota2 vdda vdda sg13_hv_pmos w=20u l=1u ng=4
+
+* Run $cycles clock cycles, then leave phase 2 on for the sweep.
+vph1_src ph1_s 0 pulse 0 {vdd} $ph1_start $edge $edge 181n $period $cycles
+rph1 ph1_s ph1 50
+vph1b_src ph1b_s 0 pulse {vdd} 0 $ph1_start $edge $edge 181n $period $cycles
+rph1b ph1b_s ph1b 50
+vph2_src ph2_s 0 pulse {vdd} 0 $ph2_start $edge $edge 203.6n $period $cycles
+rph2 ph2_s ph2 50
+vph2b_src ph2b_s 0 pulse 0 {vdd} $ph2_start $edge $edge 203.6n $period $cycles
+rph2b ph2b_s ph2b 50
+
+* Servo the input to the differential output with unity gain, so the input reads the
+* offset within 1/A of itself.
+vincm incm 0 pwl 0 0 $ramp 1.65
+eservo vid 0 outn outp 1
+einp inp_s incm vid 0 0.5
+einn inn_s incm vid 0 -0.5
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+* amplifier under test, loaded as by the integrator
+xota inp inn outp outn vcm cmfb trimp trimn ib_ota1 ph1 ph1b ph2 ph2b vdda 0 cendel_ota
+xcloadp outp 0 cap_cmim w=36u l=36u
+xcloadn outn 0 cap_cmim w=36u l=36u
+
+* cmfb hold, set to its settled value once the clocks stop
+rhold cmfb hold 1e12
+vhold hold 0 dc 0
+
+* trim DAC into the folded-cascode nodes
+xtrim c5 c4 c3 c2 c1 c0 refp refn ib_trim dacp dacn vdda_trim 0 cendel_trimdac
+vmeterp dacp trimp 0
+vmetern dacn trimn 0
+
+* code from 1.2 V sources through the level shifters
+"
+    foreach bit {5 4 3 2 1 0} {
+        append text [code_source $bit]
+        append text "xls$bit cin$bit c$bit c${bit}b vddd vdda 0 cendel_lsup\n"
+    }
+
+    append text "
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(cmfb) vmeter_trim#branch vmeterp#branch vmetern#branch
+stop when time > $hold
+tran 1n $stop uic
+
+* hold cmfb at its settled value
+meas tran cmfb_settled avg v(cmfb) from=$settled_from to=$settled_to
+alter vhold dc = \$&cmfb_settled
+delete all
+resume
+
+* offset at the end of every window, and 100 ns earlier as a settling check
+let vid = v(inp) - v(inn)
+let outcm = 0.5 * (v(outp) + v(outn))
+let iout = i(vmeterp) + i(vmetern)
+let itrim = i(vmeter_trim)
+"
+    for {set code 0} {$code < 64} {incr code} {
+        set end [window_end $code]
+        set from [expr {$end - $average}]
+        set early_to [expr {$end - $early}]
+        set early_from [expr {$early_to - $average}]
+        append text "meas tran offset_$code avg vid from=$from to=$end\n"
+        append text "meas tran early_$code avg vid from=$early_from to=$early_to\n"
+        append text "echo \"trim_offset $code \$&offset_$code\"\n"
+        append text "echo \"trim_early $code \$&early_$code\"\n"
+    }
+    set end [window_end 32]
+    set from [expr {$end - $average}]
+    append text "
+* figures at code 32, and the hold over the sweep
+meas tran out_cm avg outcm from=$from to=$end
+meas tran i_trim avg itrim from=$from to=$end
+meas tran i_out avg iout from=$from to=$end
+meas tran cmfb_first find v(cmfb) at=[expr {$hold + 500e-9}]
+meas tran cmfb_last find v(cmfb) at=[expr {$stop - 2e-9}]
+echo \"trim_figure out_cm \$&out_cm\"
+echo \"trim_figure i_trim \$&i_trim\"
+echo \"trim_figure i_out \$&i_out\"
+echo \"trim_figure cmfb_settled \$&cmfb_settled\"
+echo \"trim_figure cmfb_first \$&cmfb_first\"
+echo \"trim_figure cmfb_last \$&cmfb_last\"
+.endc
+.end
+"
+    return $text
+}
+
+# run ngspice in the current folder; any failure is an error
+proc trim::run {text} {
+    set f [open run.sp w]
+    puts $f $text
+    close $f
+    puts "running ngspice on [pwd]/run.sp"
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    set f [open run.log]
+    set log [read $f]
+    close $f
+    if {$status} { error "ngspice failed: $message" }
+    if {[regexp -line {^.*(Error|error:|Fatal|aborted|Timestep too small|failed).*$} $log line]} {
+        error "ngspice reported: $line"
+    }
+    return $log
+}
+
+# one figure from lines "trim_figure NAME VALUE"
+proc trim::figure {log name} {
+    if {![regexp -line "^trim_figure $name (\\S+)\\s*\$" $log -> value]} {
+        error "ngspice printed no $name"
+    }
+    if {![string is double -strict $value] || $value != $value} {
+        error "garbled $name: $value"
+    }
+    return $value
+}
+
+cd [trim::env SIGNOFF_DIR]
+puts "trim: corner [trim::env SIGNOFF_CORNER], seed [trim::env SIGNOFF_SEED]"
+set log [trim::run [trim::deck]]
+
+# offsets, and how far each still moved in its last 100 ns
+set offsets [trimsweep::read_offsets $log]
+set early [trimsweep::read_offsets [join [lmap line [split $log \n] {
+    expr {[regsub {^trim_early } $line "trim_offset " line] ? $line : ""}
+}] \n]]
+set drift 0.0
+foreach late $offsets soon $early {
+    if {abs($late - $soon) > $drift} { set drift [expr {abs($late - $soon)}] }
+}
+puts "read 64 offsets, largest change over the last 100 ns of a window [format %.2f [expr {1e3 * $drift}]] uV"
+if {$drift > 0.005} { error "offsets still settling at the window ends" }
+
+set lsb [trimsweep::mean_step $offsets]
+set i_out [trim::figure $log i_out]
+set cmfb_moved [expr {1e3 * abs([trim::figure $log cmfb_last] - [trim::figure $log cmfb_first])}]
+puts "cmfb held at [format %.4f [trim::figure $log cmfb_settled]] V, moved [format %.3f $cmfb_moved] mV over the sweep"
+
+puts "step_min_mv = [format %.4f [trimsweep::step_min $offsets]]"
+puts "step_max_mv = [format %.4f [trimsweep::step_max $offsets]]"
+puts "reach_low_mv = [format %.3f [trimsweep::reach_low $offsets]]"
+puts "reach_high_mv = [format %.3f [trimsweep::reach_high $offsets]]"
+puts "untrimmed_mv = [format %.3f [trimsweep::untrimmed $offsets]]"
+puts "lsb_mv = [format %.4f [expr {abs($lsb)}]]"
+puts "trim_polarity = [trimsweep::polarity $offsets]"
+puts "out_cm_mv = [format %.1f [expr {1e3 * [trim::figure $log out_cm]}]]"
+puts "i_trim_ua = [format %.2f [expr {1e6 * [trim::figure $log i_trim]}]]"
+puts "i_unit_na = [format %.2f [expr {1e9 * $i_out / 63.0}]]"
+puts "gm1_trim_us = [format %.1f [expr {2e9 * $i_out / 63.0 / abs($lsb)}]]"
