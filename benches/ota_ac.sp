@@ -1,0 +1,350 @@
+cendel amplifier loop gains in the first integrator
+.param period=390.625n
+
+* supplies, ramped from zero for the settling runs
+vdda_src vdda 0 dc {vdd} pwl 0 0 1u {vdd}
+vamp_src vdda vdda_amp 0
+vssa_src vssa 0 0
+vvcm_src vcm_s 0 dc 1.65 pwl 0 0 1u 1.65
+rvcm vcm_s vcm 1k
+cvcm vcm 0 20p
+vref_src vref 0 dc 1.65 pwl 0 0 1u 1.65
+
+* master bias with its other users
+xbias ib_ota1 ib_ota2 ib_trim ib_comp vdda vssa cendel_bias
+xuser2 ib_ota2 ib_ota2 vdda vdda sg13_hv_pmos w=20u l=1u ng=4 as=0
+xusert ib_trim ib_trim vdda vdda sg13_hv_pmos w=10u l=1u ng=2 as=0
+
+* trim DAC at code 32, about 3.3 uA into each fold node
+itrimp 0 trimp 3.3u
+itrimn 0 trimn 3.3u
+
+* Clocks run through 50 ohm during settling. The series sources hold one phase for the small-signal runs.
+vph1 ph1_p 0 pulse 0 {vdd} 2n 2n 2n {period/2-9n} {period}
+eph1s ph1_p ph1_s vdda 0 0
+rph1 ph1_s ph1 50
+vph1b ph1b_p 0 pulse {vdd} 0 2n 2n 2n {period/2-9n} {period}
+eph1bs ph1b_p ph1b_s vdda 0 0
+rph1b ph1b_s ph1b 50
+vph2 ph2_p 0 pulse 0 {vdd} {period/2+2n} 2n 2n {period/2-9n} {period}
+eph2s ph2_p ph2_s vdda 0 0
+rph2 ph2_s ph2 50
+vph2b ph2b_p 0 pulse {vdd} 0 {period/2+2n} 2n 2n {period/2-9n} {period}
+eph2bs ph2b_p ph2b_s vdda 0 0
+rph2b ph2b_s ph2b 50
+
+* integrator switch states, gain 1 is on
+esw2 sw2 0 vdda 0 0
+esw2b sw2b 0 vdda 0 1
+esw1 sw1 0 vdda 0 0
+esw1b sw1b 0 vdda 0 1
+eswr swr 0 vdda 0 0
+eswrb swrb 0 vdda 0 1
+
+* amplifier with Middlebrook probes at its inputs
+xdut ap an x1p x1n vcm cmfb trimp trimn ib_ota1 ph1 ph1b ph2 ph2b vdda_amp vssa cendel_ota
+vprp ap g1p dc 0 ac 0
+vprn an g1n dc 0 ac 0
+iprp 0 ap dc 0 ac 0
+iprn 0 an dc 0 ac 0
+
+* The cmfb hold is a 1 GH choke from a bench source, above 6 Tohm from 1 kHz up and exact at DC.
+* A 1 Tohm resistor from a fixed source fails at ff_hot, where 14 pA of junction leakage moves cmfb by volts.
+vhold hold_s 0 2.5
+lhold hold_s cmfb 1e9
+
+* drive for the common-mode loop, and output shorts for its reference run
+vcmdrv cdrv 0 dc 2.5 ac 1
+rcdrv cdrv cmfb 1e15
+rshp x1p shp 1e15
+cshp shp 0 1
+rshn x1n shn 1e15
+cshn shn 0 1
+
+* first integrator around the amplifier
+xci1p g1n x1p cap_cmim w=51.64u l=51.64u
+xci1n g1p x1n cap_cmim w=51.64u l=51.64u
+xrs1p g1n x1p swr swrb vdda vssa cendel_sw
+xrs1n g1p x1n swr swrb vdda vssa cendel_sw
+xsv1p t1p g1n sw2 sw2b vdda vssa cendel_sw
+xsv1n t1n g1p sw2 sw2b vdda vssa cendel_sw
+xst1p t1p vcm sw1 sw1b vdda vssa cendel_sw
+xst1n t1n vcm sw1 sw1b vdda vssa cendel_sw
+xcs1p t1p b1p cap_cmim w=25.82u l=25.82u
+xcs1n t1n b1n cap_cmim w=25.82u l=25.82u
+xsb1p b1p vref vdda vssa vdda vssa cendel_sw
+xsb1n b1n vref vdda vssa vdda vssa cendel_sw
+
+* second integrator's sampling branch, its virtual ground stood in by vcm
+xsb2p x1p b2p sw1 sw1b vdda vssa cendel_sw
+xsb2n x1n b2n sw1 sw1b vdda vssa cendel_sw
+xsm2p b2p vcm sw2 sw2b vdda vssa cendel_sw
+xsm2n b2n vcm sw2 sw2b vdda vssa cendel_sw
+xcs2p t2p b2p cap_cmim w=18.26u l=18.26u
+xcs2n t2n b2n cap_cmim w=18.26u l=18.26u
+xst2p t2p vcm sw1 sw1b vdda vssa cendel_sw
+xst2n t2n vcm sw1 sw1b vdda vssa cendel_sw
+xsv2p t2p vcm sw2 sw2b vdda vssa cendel_sw
+xsv2n t2n vcm sw2 sw2b vdda vssa cendel_sw
+
+* wire loads as in the integrator
+xw3 t1p vssa cparasitic c=10f
+xw4 t1n vssa cparasitic c=10f
+xw5 g1p vssa cparasitic c=8f
+xw6 g1n vssa cparasitic c=8f
+xw7 x1p vssa cparasitic c=25f
+xw8 x1n vssa cparasitic c=25f
+xw9 t2p vssa cparasitic c=5f
+xw10 t2n vssa cparasitic c=5f
+
+* input servo: common mode at vicm, differential output at zero
+vicm_src icm 0 1.75
+bsp sp 0 v = v(icm) - 0.5*(v(x1p)-v(x1n))
+bsn sn 0 v = v(icm) + 0.5*(v(x1p)-v(x1n))
+rsp sp g1p 100k
+rsn sn g1n 100k
+
+.control
+optran 0 1 1 0 0 0
+setplot const
+let lo = 0
+let hi = 0
+let mid = 0
+let ocmt = 0
+let cmt = 0
+let pm_dm = 180
+let pm_cm = 180
+let pm_dm_p2 = 180
+let pm_dm_hold = 180
+let pm_dm_rst = 180
+let pm_cm_p2 = 180
+let pm_cm_hold = 180
+let pm_cm_rst = 180
+let ugf = 1e3
+let fcm_min = 1e3
+let bad = 0
+let tstop = 31*390.625e-9
+let t0 = 30*390.625e-9
+set tstopv = "$&tstop"
+set t0v = "$&t0"
+
+* Runs are configuration times 1000 plus input common mode in mV above 1 V. Configurations:
+* 1 phase 2, 2 phase 1 hold, 3 reset in phase 2, 4 reset in phase 1.
+foreach run 1750 2750 1550 2550 3000 4000
+  let runv = $run
+  let cfgv = floor(runv/1000)
+  let cmv = (runv - 1000*cfgv)/1000 + 1
+  set cfg = "$&cfgv"
+  set cm = "$&cmv"
+  alter vicm_src dc = cmv
+
+  * set the integrator switches and run the clocks
+  let g2 = 0
+  let g1 = 0
+  let gr = 0
+  if cfgv = 1
+    let g2 = 1
+  end
+  if cfgv = 2
+    let g1 = 1
+  end
+  if cfgv = 3
+    let g2 = 1
+    let gr = 1
+  end
+  if cfgv = 4
+    let g1 = 1
+    let gr = 1
+  end
+  let ng2 = 1 - g2
+  let ng1 = 1 - g1
+  let ngr = 1 - gr
+  alter esw2 gain = g2
+  alter esw2b gain = ng2
+  alter esw1 gain = g1
+  alter esw1b gain = ng1
+  alter eswr gain = gr
+  alter eswrb gain = ngr
+  alter eph1s gain = 0
+  alter eph1bs gain = 0
+  alter eph2s gain = 0
+  alter eph2bs gain = 0
+  if cfgv < 3
+    alter rsp = 100k
+    alter rsn = 100k
+  else
+    alter rsp = 1e12
+    alter rsn = 1e12
+  end
+
+  * settle the CMFB from uncharged capacitors, then average the last cycle
+  save v(cmfb) v(x1p) v(x1n) v(g1p) v(g1n) v(ap) v(an) i(vamp_src) i(vprp) i(vcmdrv)
+  tran 1n $tstopv 0 1n uic
+  let ocm = (v(x1p)+v(x1n))/2
+  meas tran cmfb_avg avg v(cmfb) from=$t0v to=$tstopv
+  meas tran ocm_avg avg ocm from=$t0v to=$tstopv
+  meas tran iamp avg i(vamp_src) from=$t0v to=$tstopv
+  let const.ocmt = ocm_avg
+  let const.cmt = cmfb_avg
+  let iamp_ua = iamp*1e6
+  if cfgv < 3
+    echo "run $run: configuration $cfg, input common mode $cm V, amplifier current $&iamp_ua uA"
+  else
+    echo "run $run: configuration $cfg, inputs on the outputs, amplifier current $&iamp_ua uA"
+  end
+
+  * hold the phase of this configuration
+  if cfgv = 2
+    alter eph1s gain = -1
+    alter eph1bs gain = 1
+  end
+  if cfgv = 4
+    alter eph1s gain = -1
+    alter eph1bs gain = 1
+  end
+  if cfgv = 1
+    alter eph2s gain = -1
+    alter eph2bs gain = 1
+  end
+  if cfgv = 3
+    alter eph2s gain = -1
+    alter eph2bs gain = 1
+  end
+  if cfgv < 3
+    alter rsp = 100meg
+    alter rsn = 100meg
+  end
+
+  * In reset the outputs move about 40 mV per mV of cmfb, so the hold is bisected
+  * until the static output common mode equals its settled average.
+  let const.lo = const.cmt - 0.05
+  let const.hi = const.cmt + 0.05
+  repeat 18
+    let const.mid = (const.lo + const.hi)/2
+    alter vhold dc = const.mid
+    op
+    let err = (v(x1p)+v(x1n))/2 - const.ocmt
+    if err > 0
+      let const.lo = const.mid
+    else
+      let const.hi = const.mid
+    end
+  end
+  let const.mid = (const.lo + const.hi)/2
+  alter vhold dc = const.mid
+  alter vcmdrv dc = const.mid
+  op
+  let hold_mv = 1000*(v(cmfb) - const.cmt)
+  let ocm_err_mv = 1000*((v(x1p)+v(x1n))/2 - const.ocmt)
+  echo "run $run: cmfb held $&hold_mv mV from its settled average, output common mode off by $&ocm_err_mv mV"
+  if abs(ocm_err_mv) > 1
+    echo "run $run: the hold missed the settled output common mode, margins set to 0"
+    let const.bad = 1
+  end
+
+  * differential loop, voltage then current injection
+  alter vprp acmag = 1
+  alter vprn acmag = -1
+  ac dec 40 1k 10g
+  let tv = -v(g1p)/v(ap)
+  set pa = $curplot
+  alter vprp acmag = 0
+  alter vprn acmag = 0
+  alter iprp acmag = 1
+  alter iprn acmag = -1
+  ac dec 40 1k 10g
+  alter iprp acmag = 0
+  alter iprn acmag = 0
+  let ti = i(vprp)/(1 - i(vprp))
+  let t = ({$pa}.tv*ti - 1)/({$pa}.tv + ti + 2)
+  let tmag = mag(t)
+  let tph = 180/pi*cph(t)
+  meas ac fdm when tmag=1 fall=1
+  meas ac phdm find tph at=fdm
+  let pmdm = 180 + phdm
+  let fdm_mhz = fdm/1e6
+  echo "run $run: differential loop crosses at $&fdm_mhz MHz with $&pmdm deg"
+  if pmdm < const.pm_dm
+    let const.pm_dm = pmdm
+  end
+  if cfgv = 1
+    if pmdm < const.pm_dm_p2
+      let const.pm_dm_p2 = pmdm
+    end
+    if fdm_mhz < const.ugf
+      let const.ugf = fdm_mhz
+    end
+  end
+  if cfgv = 2
+    if pmdm < const.pm_dm_hold
+      let const.pm_dm_hold = pmdm
+    end
+  end
+  if cfgv > 2
+    if pmdm < const.pm_dm_rst
+      let const.pm_dm_rst = pmdm
+    end
+  end
+
+  * The CMFB loop passes only through internal nodes, so its return ratio at cmfb is taken from two
+  * driving-point admittances there: free outputs (yin) and outputs held at AC ground (ycc).
+  alter rcdrv = 1e-3
+  ac dec 40 1k 10g
+  let yin = -i(vcmdrv)/v(cmfb)
+  set pb = $curplot
+  alter rshp = 1e-3
+  alter rshn = 1e-3
+  ac dec 40 1k 10g
+  alter rshp = 1e15
+  alter rshn = 1e15
+  alter rcdrv = 1e15
+  let ycc = -i(vcmdrv)/v(cmfb)
+  let t = {$pb}.yin/ycc - 1
+  let tmag = mag(t)
+  let tph = 180/pi*cph(t)
+  meas ac fcm when tmag=1 fall=1
+  meas ac phcm find tph at=fcm
+  let pmcm = 180 + phcm
+  let fcm_mhz = fcm/1e6
+  echo "run $run: common-mode loop crosses at $&fcm_mhz MHz with $&pmcm deg"
+  if pmcm < const.pm_cm
+    let const.pm_cm = pmcm
+  end
+  if fcm_mhz < const.fcm_min
+    let const.fcm_min = fcm_mhz
+  end
+  if cfgv = 1
+    if pmcm < const.pm_cm_p2
+      let const.pm_cm_p2 = pmcm
+    end
+  end
+  if cfgv = 2
+    if pmcm < const.pm_cm_hold
+      let const.pm_cm_hold = pmcm
+    end
+  end
+  if cfgv > 2
+    if pmcm < const.pm_cm_rst
+      let const.pm_cm_rst = pmcm
+    end
+  end
+end
+
+* report the least margins; a missed hold fails them
+setplot const
+if bad > 0
+  let pm_dm = 0
+  let pm_cm = 0
+end
+echo "pm_dm_phase2_deg = $&pm_dm_p2"
+echo "pm_dm_hold_deg = $&pm_dm_hold"
+echo "pm_dm_reset_deg = $&pm_dm_rst"
+echo "pm_cm_phase2_deg = $&pm_cm_p2"
+echo "pm_cm_hold_deg = $&pm_cm_hold"
+echo "pm_cm_reset_deg = $&pm_cm_rst"
+echo "ugf_mhz = $&ugf"
+echo "cm_crossing_mhz = $&fcm_min"
+echo "pm_dm_deg = $&pm_dm"
+echo "pm_cm_deg = $&pm_cm"
+.endc
+.end
