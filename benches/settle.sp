@@ -52,6 +52,9 @@ rlo lo_s lo 50
 vclka_src clka_s 0 pulse 0 {vdd} {tclk} 2n 2n {period/2-2n} {period}
 rclka clka_s clka 50
 
+* differential output for the measures
+bx1d x1d 0 v=v(x1p)-v(x1n)
+
 xbias ib_ota1 ib_ota2 ib_trim 0 vdda 0 cendel_bias
 xclk clka ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strb vdda 0 cendel_clkgen
 xint vinp vinn vcm refp refn x1p x1n x2p x2n qh ql cs csb ir irb
@@ -60,7 +63,7 @@ xint vinp vinn vcm refp refn x1p x1n x2p x2n qh ql cs csb ir irb
 
 .control
 set num_threads=1
-save x1p x1n
+save x1p x1n x1d
 let worst = 0
 foreach cm 1550m 1750m
   alterparam vincm = $cm
@@ -69,9 +72,11 @@ foreach cm 1550m 1750m
   * phase 2 of cycle 21 and its end
   let tp = 11.3984375e-6
   let te = 11.58575e-6
-  let d = v(x1p) - v(x1n)
-  meas tran x1_start find v(x1p,x1n) at=11.3984375e-6
-  meas tran x1_final find v(x1p,x1n) at=11.58575e-6
+  let d = v(x1d)
+  meas tran x1_start find v(x1d) at=11.3984375e-6
+  meas tran x1_final find v(x1d) at=11.58575e-6
+  meas tran x1_high max v(x1d) from=11.3984375e-6 to=11.58575e-6
+  meas tran x1_low min v(x1d) from=11.3984375e-6 to=11.58575e-6
   let band = 0.001 * abs(x1_final - x1_start)
   let n = length(time)
   let i = 0
@@ -92,6 +97,10 @@ foreach cm 1550m 1750m
   echo "t_settle_ns_at_cm$cm = $&ts"
   echo "x1_start_mv_at_cm$cm = $&x1_start_mv"
   echo "x1_final_mv_at_cm$cm = $&x1_final_mv"
+  let x1_high_mv = 1e3 * x1_high
+  let x1_low_mv = 1e3 * x1_low
+  echo "x1_phase2_high_mv_at_cm$cm = $&x1_high_mv"
+  echo "x1_phase2_low_mv_at_cm$cm = $&x1_low_mv"
   if ts > worst
     let worst = ts
   end

@@ -32,37 +32,96 @@ Ladder resistance
 A first ladder of four 2.6 kohm sections drew far more than the 12 uA that the reference allows.
 It is now 16 equal rppd units of 7.3 kohm, 116 kohm in all, 10.3 uA at tt.
 
-Whole-circuit run time
-----------------------
-
-No tt mod_run has run yet, because cendel_ota, cendel_bias, cendel_trimdac and cendel_lsup are not
-finished. Its time is recorded here once it has run.
-
-Amplifier first cut
--------------------
-
-The first cendel_ota biases up in a clocked transient at tt (3.3 V, 2 pF per output, no feedback):
-the outputs sit at 1.642 V against VCM, and the amplifier draws 249.8 uA, at its 250 uA budget. Two
-faults are known and not fixed yet. The current has no margin because the second stage takes
-2 x 60 uA, so it is to drop to 2 x 50 uA with the non-dominant pole checked again. The fold nodes sit
-at 0.16 V, which leaves the 40 uA sinks near triode, because the cascode bias diode sets the cascode
-gates too low; a narrower diode is to lift them to about 0.3 V. Its gain, phase margins and gm1 are
-not measured yet, because ota_dc and ota_ac are not written.
-
 Start-up figure to check
 ------------------------
 
 The startup bench reports t_start_us = 0 at tt, ss_cold and ff_hot, because the core starts during
 the 5 us ramp, before the supply reaches 90%. The figure is clipped at zero. The bench also prints
 t_half_from_zero_us, which is 2.51 us at tt, so the start is seen. A faster ramp is needed before
-the figure says much, and the zero-current state without the start-up devices is not checked yet.
+the figure says much. A scratch run that held the core at zero current with the supply up and then
+released it started in about 40 ns even with the kick device disconnected, so neither run shows
+that the start-up path is needed. The bench is to be rebuilt around a held zero-current state.
 
 Bias current spread
 -------------------
 
-The constant-gm core in strong inversion gives 10.19 uA on ib_ota1 at tt, 7.13 uA at ss_cold and
-15.59 uA at ff_hot, and the bias draws 70.4 uA at ff_hot against its 60 uA budget (46.3 uA at tt).
-Both R_B and the mobility move the current of a strong-inversion core. A first try with
-R_B = 4.7 kohm gave 81 uA a branch for the same reason. The fix is a lower core current, or wider
-core devices in weak inversion. The core's W per uA must then follow the amplifier's input pair,
-whose present density gives less gm1 than the 300 uS aimed at.
+The first constant-gm core ran in strong inversion at 1 um/uA with L = 1 um, while the input pair
+runs at 2.4 um/uA with L = 0.6 um, so gm1 did not follow 1/R_B. It gave 7.13 uA on ib_ota1 at
+ss_cold and 15.59 uA at ff_hot and drew 70.4 uA at ff_hot against its 60 uA budget. The core PMOS is
+now one finger of the pair (10 um by 0.6 um at 4.2 uA), R_B is 2 um by 196 um, and the outputs
+mirror 2.4 times. ib_ota1 is 10.09 uA at tt, 7.20 uA at ss_cold and 14.91 uA at ff_hot, the bias
+draws 34.3, 24.7 and 50.2 uA, and gm1 per input device is 312.4, 281.3 and 341.4 uS (ota_dc and
+startup, schematic).
+
+Amplifier fold nodes and cascodes
+---------------------------------
+
+The first cut set the NMOS cascode gates from a diode, which left the fold sinks at 161 mV of vds
+against 164 mV of vdsat at tt. The diode suggested in review (1 um by 4 um) lifted the fold nodes to
+0.57 V at ff_hot and pushed the NMOS cascodes 112 mV into triode there. The cascode gate now comes
+from a gate-voltage multiplier (an NMOS with an rppd divider of about 1.65 Mohm), which keeps the
+fold nodes near half the sink gate voltage at every corner (0.40, 0.37 and 0.34 V at ss_cold, tt
+and ff_hot). The least saturation margin printed by ota_dc is 268, 209 and 121 mV.
+
+Amplifier CMFB margin
+---------------------
+
+The CMFB loop had 50 deg of phase margin with a 4.4 dB plateau above its crossover at tt, set by
+the pole of the 500 kohm first-stage averaging resistors. A 0.1 pF capacitor across each of them
+removes that pole, and 0.94 pF from cmfb to vdda lowers the loop gain. pm_cm_deg is now 91.2,
+93.1 and 88.6 deg at tt, ss_cold and ff_hot, the least of phase 2, hold and reset (ota_ac,
+schematic). The nulling resistors grew from 8 um to 12 um, which lifted the reset configuration's
+differential margin at ff_hot from 61 to 71 deg.
+
+Holding the CMFB node in DC and AC benches
+------------------------------------------
+
+Three traps were met while holding cmfb at its clocked value. First, ``.option optran 0 0 0`` did
+not stop ngspice 45 from falling back to a transient operating point, so ota_dc and ota_ac set
+``optran 0 1 1 0 0 0`` in the control section, where a floating node then fails. Second, a source
+through 1 Tohm cannot hold cmfb at ff_hot, because about 14 pA of junction leakage moves the node
+by volts; the benches hold it through a 1 GH choke instead, which is above 6 Tohm from 1 kHz up.
+Third, in the reset configuration the output common mode moves about 40 mV per mV of cmfb, so the
+hold value is bisected on the output common mode until it matches the settled clocked value
+(within 0.04 mV). A first bench also left the second integrator's Cs2 top plate floating in phase 2,
+and the operating point failed at ss_cold until a switch to VCM was added.
+
+Trim DAC reference loop
+-----------------------
+
+The first reference loop had 34 deg of phase margin. Its pair (10 um by 4 um) ran in weak inversion
+and put the crossover at 0.95 MHz, too close to the sense-node pole and the phase of the 40 um long
+sources. A strong-inversion pair of 2 um by 10 um moved the crossover to about 300 kHz and the
+margin to 72 to 74 deg (trim_ref, schematic).
+
+Trim DAC steps
+--------------
+
+With bit 0 on 1 um fingers and the other sources on 2 um fingers, one seed gave steps alternating
+between 0.773 and 0.703 mV, because the width error of the fingers differs. Every source now uses
+1 um fingers, and the nominal ratios agree within 0.03%.
+
+The first trim sweep found the offset with one operating point per code. At codes 62 and 63 every
+stepping method failed, ngspice printed only warnings, and the vectors held values near zero that
+looked valid. The sweep now runs as one transient from a supply ramp with uic: the CMFB settles in
+36 clocked cycles at code 32, the clocks stop in phase 2, cmfb is held, and each code gets a 400 ns
+window with a bench servo on the input. A plain operating point with the 1 Tohm cmfb fixture also
+left cmfb 5.7 mV below its hold value, because gmin stepping fights the fixture.
+
+Trim LSB spread
+---------------
+
+The unit current of the trim DAC varies by under 1% between seeds, but the trim LSB follows gm1,
+whose spread over seeds (sigma 4 to 5%) comes from the small output mirrors of cendel_bias. With
+the corner drift of gm1 R_B (about +4% at ss_cold and -2.5% at ff_hot against tt), the trim rows
+hold with little margin: over five seeds the largest step was 0.791 mV at ss_cold and the least
+high-side reach 20.34 mV at ff_hot (trim, schematic, before the bias was resized). The fix is larger
+mirrors in the bias and the amplifier's tail.
+
+Code bits reversed at the logic interface
+-----------------------------------------
+
+The d_cosim input vector listed the code bits from code_in[0] up, but the Icarus shim maps the first
+node of a vector to its most significant bit. In bypass with code_in = 32 the trim pins would have
+read code 1. The vector now lists d_c5 first, and mod_tt prints the code read back from the pins
+(code_read) and mod_run the code at reset release (code_at_release).
