@@ -1,22 +1,27 @@
 * cendel_comp
 .subckt cendel_comp inp inn thp thn clk outp outn vdda vssa
-* tail
-xmt tail clk vssa vssa sg13_hv_nmos w=4u l=0.45u ng=2 as=0 ; strong switch, pair sets the current
+
+* tail switch
+xmt tail clk vssa vssa sg13_hv_nmos w=8u l=0.45u ng=4 as=0 ; strong switch, the pairs set the current
+
 * input pairs
-xm1 da inp tail vssa sg13_hv_nmos w=6u l=1u ng=2 as=0 ; area for offset under 20 mV
-xm2 db inn tail vssa sg13_hv_nmos w=6u l=1u ng=2 as=0 ; area for offset under 20 mV
-xm3 da thn tail vssa sg13_hv_nmos w=6u l=1u ng=2 as=0 ; matches the signal pair
-xm4 db thp tail vssa sg13_hv_nmos w=6u l=1u ng=2 as=0 ; matches the signal pair
+xm1 da inp tail vssa sg13_hv_nmos w=24u l=1u ng=8 as=0 ; 24 um2, four times the first cut, for offset
+xm2 db inn tail vssa sg13_hv_nmos w=24u l=1u ng=8 as=0 ; 24 um2, four times the first cut, for offset
+xm3 da thn tail vssa sg13_hv_nmos w=24u l=1u ng=8 as=0 ; matches the signal pair
+xm4 db thp tail vssa sg13_hv_nmos w=24u l=1u ng=8 as=0 ; matches the signal pair
+
 * regenerative latch
-xm5 on op da vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0 ; fast regeneration
-xm6 op on db vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0 ; fast regeneration
-xm7 on op vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0 ; fast regeneration
-xm8 op on vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0 ; fast regeneration
+xm5 on op da vssa sg13_hv_nmos w=8u l=1u ng=4 as=0 ; 8 um2, the latch offset still counts about half
+xm6 op on db vssa sg13_hv_nmos w=8u l=1u ng=4 as=0 ; 8 um2, the latch offset still counts about half
+xm7 on op vdda vdda sg13_hv_pmos w=4u l=1u ng=2 as=0 ; L of 1 um halves the length mismatch of a short device
+xm8 op on vdda vdda sg13_hv_pmos w=4u l=1u ng=2 as=0 ; L of 1 um halves the length mismatch of a short device
+
 * reset while clk is low
 xmr1 on clk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0 ; precharge only
 xmr2 op clk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0 ; precharge only
 xmr3 da clk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0 ; clears the pair drains between decisions
 xmr4 db clk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0 ; clears the pair drains between decisions
+
 * output latch
 * Buffer op and on before the latch so that both see the same load whatever the latch holds;
 * a state-dependent load on the regeneration nodes shows up as hysteresis.
@@ -32,6 +37,7 @@ xmn_q2a outn ion vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0 ; small logic gat
 xmn_q2b outn outp vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0 ; small logic gate
 xmp_q2a nq2 ion vdda vdda sg13_hv_pmos w=3u l=0.4u ng=1 as=0 ; two in series
 xmp_q2b outn outp nq2 vdda sg13_hv_pmos w=3u l=0.4u ng=1 as=0 ; two in series
+
 * wire loads
 xcp_da da vssa cparasitic c=3f
 xcp_db db vssa cparasitic c=3f

@@ -56,6 +56,11 @@ proc wholechip::deck {title root vin bypass code force_lines stop_time probes} {
 .include [file join $root cells top cendel_quant.spice]
 .include [file join $root cells top cendel_core.spice]
 
+* The XSPICE bridges cut trtol to 1, which triples the time points; xtrtol puts it back, and
+* the 1 Tohm shunts keep the comparators' floating nodes from stalling the step control. These
+* settings, trap and the 5 ns step cap matched the slow settings on 40 cycles within 5 uV of x1.
+.option xtrtol=7 rshunt=1e12 method=trap
+
 * supplies ramp from zero
 vdda_src vdda_s 0 pwl 0 0 5u {vdd}
 rdda vdda_s vdda 0.5
@@ -119,7 +124,7 @@ $force_lines
 .control
 set num_threads=1
 save [join $probes { }]
-tran 1n $stop_time uic
+tran 1n $stop_time 0 5n uic
 wrdata out.txt [join $probes { }]
 .endc
 .end
