@@ -16,8 +16,9 @@ Comparator offset spread
 ------------------------
 
 With 6 um by 1 um input pairs, two mismatch seeds at tt gave -4.5 mV and -10.5 mV, which is too
-wide for 20 mV at three sigma. The planned fix is input pairs of about four times the area. It is
-not applied yet, and the comparator has no bench of its own yet.
+wide for 20 mV at three sigma. The pairs are now 24 um by 1 um, four times the area, and the latch
+devices 1 um long. The comparator still has no bench of its own, so its offset over seeds is not
+yet recorded here.
 
 Switch on-resistance
 --------------------
@@ -125,3 +126,19 @@ The d_cosim input vector listed the code bits from code_in[0] up, but the Icarus
 node of a vector to its most significant bit. In bypass with code_in = 32 the trim pins would have
 read code 1. The vector now lists d_c5 first, and mod_tt prints the code read back from the pins
 (code_read) and mod_run the code at reset release (code_at_release).
+
+Whole-circuit run time
+----------------------
+
+The first whole circuit (about 700 MOS, with a static stand-in for the trim DAC in a scratch run
+outside the project) took 18.8 minutes for 40 cycles at tt with the slow settings (tran 1n, gear,
+reltol 1e-4, Sparse, trtol cut to 1 by the XSPICE devices): 28 s and 2640 time points a clock
+cycle. A whole run of about 220 cycles would take 1.7 hours, more than CI allows.
+
+Two changes brought it to 7.1 s a cycle (283 s for the same 40 cycles, about 650 time points a
+cycle). The clock generator lost its long-L delay chains and its RC strobe delay, whose slow ramps
+made many time points and crowbar current; its delays are now chains of short gates. The whole-
+circuit decks set ``.option xtrtol=7 rshunt=1e12 method=trap`` and cap the step at 5 ns. The leaned
+circuit at these settings was checked against the same circuit at the slow settings over 40 cycles:
+the same symbols in every cycle and x1 within 2.4 uV at every phase end. The same check passed for
+xtrtol 7 alone (4.9 uV), with a 10 ns cap (5.8 uV) and with KLU and trap (2.2 uV).

@@ -21,23 +21,23 @@ A test that does not exist yet is named with the work that brings it.
      - serious
      - a1 = 1/4, c2 = 1 with a separate DAC branch b2 = 1/2 at the second integrator (same NTF).
      - Built into cells/top/cendel_int.spice (Cs1 = 1 pF, Ci1 = 4 pF, Cs2 = Ci2 = 0.5 pF,
-       Cd2 = 0.25 pF). ota_dc prints the gain curve to 1.2 V. The model's swing report comes with
-       the model.
+       Cd2 = 0.25 pF). ota_dc prints the gain curve to 1.2 V (82.2 dB at 1.2 V at tt, schematic).
+       The model's swing report comes with the model.
    * - R2
      - The SC CMFB node has no DC path, so .op, .dc, .ac and .noise rest on an arbitrary common
        mode.
      - serious
      - cendel_ota brings out cmfb. DC and AC figures come from the clocked state, with cmfb held
        through 1 Tohm at its clocked value and optran off.
-     - ota_dc, ota_ac and trim print the output common mode beside their figures. The static .op
-       failure is kept in the design notes.
+     - ota_dc, ota_ac and trim print the output common mode beside their figures, and the design
+       notes keep the holding traps that were met.
    * - R3
      - With L = 0.72 mV, 5% drift and 0.08 mV of carry DNL, the 31-to-32 step is 0.836 mV.
      - serious
      - L = 0.70 mV from the trim DAC's reference loop, drift within 3%, separate unit instances at
        the carries.
      - The trim bench sweeps 64 codes at every corner over five seeds and prints lsb_mv beside
-       step_max_mv.
+       step_max_mv, in every sign-off run.
    * - R4
      - A binary SAR keeps a wrong early decision, ending at 0.935 mV for an offset of 12.455 mV.
      - moderate
@@ -54,8 +54,7 @@ A test that does not exist yet is named with the work that brings it.
        worst headroom at ss_cold.
      - moderate
      - Input common-mode range 1.55 to 1.75 V, the pair's n-well on its source.
-     - ota_dc and ota_ac run at both ends and print the worse. The settle bench at both ends comes
-       with the settle bench.
+     - ota_dc and settle run at both ends and print the worse.
    * - R7
      - Sampled amplifier noise folds into the band at about 15 times the 10 kHz integral.
      - moderate
