@@ -142,3 +142,9 @@ circuit decks set ``.option xtrtol=7 rshunt=1e12 method=trap`` and cap the step 
 circuit at these settings was checked against the same circuit at the slow settings over 40 cycles:
 the same symbols in every cycle and x1 within 2.4 uV at every phase end. The same check passed for
 xtrtol 7 alone (4.9 uV), with a 10 ns cap (5.8 uV) and with KLU and trap (2.2 uV).
+
+The first sign-off run on a clean clone with these settings did not finish mod_run within its
+55-minute limit at any corner. Six mod_run runs of about 246 cycles shared the 8 cores with two
+other benches and three scratch runs, so a cycle took more than 13 s. The whole-circuit benches now
+have 80 minutes each, and mod_tt is listed first so that it gets a lane at the start of a run.
+The time per cycle inside a full sign-off run is still to be measured, and the runs shortened.
