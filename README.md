@@ -27,7 +27,27 @@ with a separate Cd2 = 0.25 pF DAC branch (c2 = 1, b2 = 1/2), so the noise transf
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run on a clean clone of commit 634ecf3 (schematic netlists, the worst
+over corners and mismatch seeds). Nothing here is extracted yet, and the model does not exist yet.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.6 dB | ff_hot | schematic |
+| phase margin, differential loop (phase 2, hold, reset) | at least 55 deg | 71.4 deg | ff_hot | schematic |
+| phase margin, CMFB loop (phase 2, hold, reset) | at least 55 deg | 88.6 deg | ff_hot | schematic |
+| first integrator settling to 0.1% | at most 150 ns | 78.7 ns | ss_cold | schematic |
+| trim DAC least step (monotonic) | at least 0 mV | 0.666 mV | tt, seed 3 | schematic |
+| trim DAC largest step | at most 0.8 mV | 0.753 mV | ss_cold, seed 5 | schematic |
+| trim reach below code 32 | at least 20 mV | 21.46 mV | tt, seed 3 | schematic |
+| trim reach above code 32 | at least 20 mV | 20.78 mV | tt, seed 3 | schematic |
+| amplifier offset at code 32, before trim | reported | -7.78 to 0.89 mV | 15 samples | schematic |
+| trim reference loop phase margin | at least 55 deg | 72.3 deg | ss_cold | schematic |
+| master bias start-up | at most 10 us | 0 us (clipped, see the design notes) | all | schematic |
+| SAR decisions and cycles on the whole circuit | 2 correct, at most 200 cycles | not measured, mod_run ran past its limit | | |
+| whole-circuit conversion and supply current at tt | 3 mV, 800 uA | MODTT | tt | schematic |
+
+The calibration and modulator model, the residual offset after calibration, the SNDR, the logic's
+bench and flow, and the layout are not built yet, and signoff/pending lists them.
 
 ## Using it
 
