@@ -44,7 +44,8 @@ over corners and mismatch seeds). Nothing here is extracted yet, and the model d
 | trim reference loop phase margin | at least 55 deg | 72.3 deg | ss_cold | schematic |
 | master bias start-up | at most 10 us | 0 us (clipped, see the design notes) | all | schematic |
 | SAR decisions and cycles on the whole circuit | 2 correct, at most 200 cycles | not measured, mod_run ran past its limit | | |
-| whole-circuit conversion and supply current at tt | 3 mV, 800 uA | not recorded, mod_tt had not finished when this table was written | tt | |
+| whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.13 mV (code read back 32) | tt | schematic |
+| analog supply current while converting | at most 800 uA | 466.7 uA | tt | schematic |
 
 The calibration and modulator model, the residual offset after calibration, the SNDR, the logic's
 bench and flow, and the layout are not built yet, and signoff/pending lists them.
