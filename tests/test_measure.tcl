@@ -1,23 +1,7 @@
 # cendel measurement tests
 source [file join [file dirname [info script]] .. benches lib measure.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 # constant symbols give M^2 times the level
 set ones [lrepeat 91 1]

@@ -1,23 +1,7 @@
 # cendel trim sweep tests
 source [file join [file dirname [info script]] .. benches lib trimsweep.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 proc near {a b} {
     return [expr {abs($a - $b) < 1e-9}]
