@@ -31,6 +31,7 @@ corners: rtl
 test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_trimsweep.tcl
+	tclsh tests/test_ngspice.tcl
 
 # what CI runs
 check: rtl test

@@ -58,9 +58,11 @@ proc code_at {rows n} {
     return [measure::code $volts $wholechip::threshold]
 }
 
-# amplifier offset V(inp) - V(inn) while int_rst holds: x1 is minus the offset
+# amplifier offset beside u while int_rst holds. Cs1's p side lands on the amplifier's inn,
+# so the offset beside u is V(inn) - V(inp); the reset switches tie inn to x1p and inp to x1n,
+# so x1 reads that offset directly.
 proc offset_mv {rows cycles} {
-    return [expr {-[wholechip::x1_mv $rows 9 10 $cycles]}]
+    return [wholechip::x1_mv $rows 9 10 $cycles]
 }
 
 # find the first two decisions

@@ -1,5 +1,6 @@
 # cendel trim sweep, 64 codes in one run
 source [file join [file dirname [info script]] lib trimsweep.tcl]
+source [file join [file dirname [info script]] lib ngspice.tcl]
 
 namespace eval trim {
     variable period 390.625e-9
@@ -12,10 +13,7 @@ namespace eval trim {
 }
 
 # corner environment; a missing variable is an error
-proc trim::env {name} {
-    if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
-    return $::env($name)
-}
+proc trim::env {name} { return [ngspice::env $name] }
 
 # times of the sweep: hold from the last phase 2, then one window per code
 proc trim::hold_time {} {
@@ -124,10 +122,10 @@ xcloadn outn 0 cap_cmim w=36u l=36u
 rhold cmfb hold 1e12
 vhold hold 0 dc 0
 
-* trim DAC into the folded-cascode nodes
+* trim DAC into the folded-cascode nodes, ioutp to trimn as in the first integrator
 xtrim c5 c4 c3 c2 c1 c0 refp refn ib_trim dacp dacn vdda_trim 0 cendel_trimdac
-vmeterp dacp trimp 0
-vmetern dacn trimn 0
+vmeterp dacp trimn 0
+vmetern dacn trimp 0
 
 * code from 1.2 V sources through the level shifters
 "
@@ -150,7 +148,8 @@ delete all
 resume
 
 * offset at the end of every window, and 100 ns earlier as a settling check
-let vid = v(inp) - v(inn)
+* the offset beside u: the integrator puts Cs1's p side on inn, so it is V(inn) - V(inp)
+let vid = v(inn) - v(inp)
 let outcm = 0.5 * (v(outp) + v(outn))
 let iout = i(vmeterp) + i(vmetern)
 let itrim = i(vmeter_trim)
@@ -186,23 +185,6 @@ echo \"trim_figure cmfb_last \$&cmfb_last\"
     return $text
 }
 
-# run ngspice in the current folder; any failure is an error
-proc trim::run {text} {
-    set f [open run.sp w]
-    puts $f $text
-    close $f
-    puts "running ngspice on [pwd]/run.sp"
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    set f [open run.log]
-    set log [read $f]
-    close $f
-    if {$status} { error "ngspice failed: $message" }
-    if {[regexp -line {^.*(Error|error:|Fatal|aborted|Timestep too small|failed).*$} $log line]} {
-        error "ngspice reported: $line"
-    }
-    return $log
-}
-
 # one figure from lines "trim_figure NAME VALUE"
 proc trim::figure {log name} {
     if {![regexp -line "^trim_figure $name (\\S+)\\s*\$" $log -> value]} {
@@ -216,7 +198,7 @@ proc trim::figure {log name} {
 
 cd [trim::env SIGNOFF_DIR]
 puts "trim: corner [trim::env SIGNOFF_CORNER], seed [trim::env SIGNOFF_SEED]"
-set log [trim::run [trim::deck]]
+set log [ngspice::run [trim::deck]]
 
 # offsets, and how far each still moved in its last 100 ns
 set offsets [trimsweep::read_offsets $log]

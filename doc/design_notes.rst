@@ -148,3 +148,36 @@ The first sign-off run on a clean clone with these settings did not finish mod_r
 other benches and three scratch runs, so a cycle took more than 13 s. The whole-circuit benches now
 have 80 minutes each, and mod_tt is listed first so that it gets a lane at the start of a run.
 The time per cycle inside a full sign-off run is still to be measured, and the runs shortened.
+
+In the clean-clone sign-off run of commit ac54105, mod_run finished at all six corner and seed runs,
+and the whole ``.ci/run`` took 3058 s. On its own, ``signoff sim signoff/cendel.toml mod_run
+--corner tt`` of the same commit ran its two mismatch samples side by side on an otherwise idle
+8-core machine in 41 minutes (22:59 to 23:40), about 10 s a clock cycle over the 246 cycles of the
+run. That is the time of one tt mod_run.
+
+Trim current on the wrong side of the first amplifier
+-----------------------------------------------------
+
+In that run, both SAR decisions went the wrong way in every sample (sar_first_two 0 or 1 of 2 at
+every corner; the 1s are first decisions inside the tie bound). At tt, seed 1, the bitstream's
+offset over the first window at code 32 was +2.18 mV while x1 in the int_rst hold read -2.14 mV;
+seed 2 gave -1.74 and +1.70 mV. The count then moved the code the way that made the offset larger
+(32, 16, 8 and 32, 48, 56).
+
+Cause: Cs1's p side lands on the amplifier's inn, so the offset that enters beside u is
+V(inn) - V(inp), while the trim bench measured V(inp) - V(inn) with the DAC's ioutp on trimp. Its
+trim_polarity of +1 therefore meant that a higher code lowers the offset beside u, the opposite of
+what the logic assumes (it lowers the code after a positive count). mod_run read the hold the same
+wrong way round, so its offsets carried the wrong sign too.
+
+Fix: cendel_int drives trimn from ioutp and trimp from ioutn. The trim bench wires its DAC the same
+way and measures the offset beside u, V(inn) - V(inp); its trim_polarity is +1 again (tt, five
+seeds, ``signoff sim``), and the step and reach figures are unchanged. mod_run reads the offset
+beside u as x1 itself in the hold, since the reset switches tie inn to x1p and inp to x1n.
+
+After the fix, ``signoff sim signoff/cendel.toml mod_run --corner tt`` (schematic, 23:43 to 00:19,
+36 minutes for both samples side by side) made both decisions the right way in both samples: seed 1
+went 32, 16, 24 from an offset of +2.80 mV at code 32 (-8.14 mV at 16), seed 2 went 32, 48, 40 from
+-1.05 mV (+9.51 mV at 48; that first decision lay inside the 1.13 mV tie bound and counts either
+way), with sar_cycles 194.75. The bitstream's offset over the first window less the DC offset at
+code 32 was 0.059 mV (seed 1) and 0.009 mV (seed 2), inside the own-offset budget of 0.1 mV.

@@ -1,6 +1,7 @@
 # cendel whole-circuit deck
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval wholechip {
     variable period 390.625e-9
@@ -10,10 +11,7 @@ namespace eval wholechip {
 }
 
 # corner environment; a missing variable is an error
-proc wholechip::env {name} {
-    if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
-    return $::env($name)
-}
+proc wholechip::env {name} { return [ngspice::env $name] }
 
 # time of the rising clock edge of cycle n
 proc wholechip::edge {n} {
@@ -132,20 +130,9 @@ wrdata out.txt [join $probes { }]
     return $text
 }
 
-# run ngspice on a deck in the current folder; any failure is an error
+# run ngspice on a deck in the current folder; any failure, or no out.txt, is an error
 proc wholechip::run {deck_text} {
-    set f [open run.sp w]
-    puts $f $deck_text
-    close $f
-    puts "running ngspice on [pwd]/run.sp"
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    set f [open run.log]
-    set log [read $f]
-    close $f
-    if {$status} { error "ngspice failed: $message" }
-    if {[regexp -line {^.*(Error|error:|Fatal|simulation\(s\) aborted|Timestep too small).*$} $log line]} {
-        error "ngspice reported: $line"
-    }
+    ngspice::run $deck_text
     if {![file exists out.txt]} { error "ngspice wrote no out.txt" }
 }
 

@@ -24,7 +24,10 @@ xci1n g1p x1n cap_cmim w=51.64u l=51.64u
 xrs1p g1n x1p ir irb vdda vssa cendel_sw
 xrs1n g1p x1n ir irb vdda vssa cendel_sw
 xota1 g1p g1n x1p x1n vcm cmfb1 trim1p trim1n ib_ota1 ph1 ph1b ph2 ph2b vdda vssa cendel_ota
-xtrim c5 c4 c3 c2 c1 c0 refp refn ib_trim trim1p trim1n vdda vssa cendel_trimdac
+* Cs1's p side lands on the amplifier's inn, so the offset beside u is V(inn) - V(inp).
+* ioutp drives trimn: a higher code lowers V(inp) - V(inn) and so raises the offset
+* beside u, as the logic expects (it lowers the code after a positive count).
+xtrim c5 c4 c3 c2 c1 c0 refp refn ib_trim trim1n trim1p vdda vssa cendel_trimdac
 
 * second integrator, Cs2 = Ci2 = 0.5 pF, separate Cd2 = 0.25 pF DAC branch
 xsb2p x1p b2p ph1d ph1db vdda vssa cendel_sw

@@ -1,0 +1,27 @@
+# cendel bench plumbing: the corner environment and one ngspice run
+
+namespace eval ngspice {}
+
+# corner environment; a missing variable is an error
+proc ngspice::env {name} {
+    if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+
+# write run.sp in the current folder, run ngspice on it and return its log; a non-zero exit,
+# an error, a fatal message, an aborted run, a failed measurement or a step-size stop is an error
+proc ngspice::run {deck_text} {
+    set f [open run.sp w]
+    puts $f $deck_text
+    close $f
+    puts "running ngspice on [pwd]/run.sp"
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    set f [open run.log]
+    set log [read $f]
+    close $f
+    if {$status} { error "ngspice failed: $message" }
+    if {[regexp -line {^.*(Error|error:|Fatal|aborted|Timestep too small|failed).*$} $log line]} {
+        error "ngspice reported: $line"
+    }
+    return $log
+}
