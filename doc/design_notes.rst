@@ -181,3 +181,10 @@ went 32, 16, 24 from an offset of +2.80 mV at code 32 (-8.14 mV at 16), seed 2 w
 -1.05 mV (+9.51 mV at 48; that first decision lay inside the 1.13 mV tie bound and counts either
 way), with sar_cycles 194.75. The bitstream's offset over the first window less the DC offset at
 code 32 was 0.059 mV (seed 1) and 0.009 mV (seed 2), inside the own-offset budget of 0.1 mV.
+
+The clean-clone sign-off run of commit 0588507 (``.ci/run``, 00:29 to 01:21, 52 minutes on 8 cores)
+gave sar_first_two 2 and sar_cycles 194.75 at all six corner and seed runs of mod_run. The
+offsets at code 32 were +2.80 and -1.05 mV at tt, +2.65 and -1.34 mV at ss_cold, and +2.89 and
+-0.46 mV at ff_hot, and the bitstream offset less the DC offset at code 32 lay between -0.054 and
++0.107 mV. That run started mod_tt only after about 20 minutes, so it ended last, about 32 minutes
+later; mod_tt gave dc_error_mv 0.52 with the trim current on its new side.

@@ -27,34 +27,30 @@ with a separate Cd2 = 0.25 pF DAC branch (c2 = 1, b2 = 1/2), so the noise transf
 
 ## Results
 
-Schematic figures (no layout is extracted yet, and the model does not exist yet), the worst over the
-corners and mismatch seeds that each run covered. Rows marked 634ecf3 come from the sign-off run on
-a clean clone of commit 634ecf3. The first integrator's trim current has since moved to the other
-side of the amplifier (see the design notes); that leaves every trim step and reach unchanged,
-because the same sources switch at each code, and flips the sign of the offset at code 32, so those
-two rows were rerun at tt with `signoff sim` after the change.
+Figures from the sign-off run on a clean clone of commit 0588507 (`.ci/run`, 52 minutes on 8
+cores), on schematic netlists, the worst over the corners and mismatch seeds that each bench covers.
+Nothing here is extracted yet, and the model does not exist yet.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.6 dB | ff_hot | schematic, 634ecf3 |
-| phase margin, differential loop (phase 2, hold, reset) | at least 55 deg | 71.4 deg | ff_hot | schematic, 634ecf3 |
-| phase margin, CMFB loop (phase 2, hold, reset) | at least 55 deg | 88.6 deg | ff_hot | schematic, 634ecf3 |
-| first integrator settling to 0.1% | at most 150 ns | 78.7 ns | ss_cold | schematic, 634ecf3 |
-| trim DAC least step (monotonic) | at least 0 mV | 0.666 mV | tt, seed 3 | schematic, 634ecf3 |
-| trim DAC largest step | at most 0.8 mV | 0.753 mV | ss_cold, seed 5 | schematic, 634ecf3 |
-| trim reach below code 32 | at least 20 mV | 21.46 mV | tt, seed 3 | schematic, 634ecf3 |
-| trim reach above code 32 | at least 20 mV | 20.78 mV | tt, seed 3 | schematic, 634ecf3 |
-| amplifier offset beside the input at code 32, before trim | reported | 0.39 to 8.42 mV | tt, 5 seeds | schematic, `signoff sim` trim at tt after the change |
-| trim reference loop phase margin | at least 55 deg | 72.3 deg | ss_cold | schematic, 634ecf3 |
-| master bias start-up | at most 10 us | 0 us (clipped, see the design notes) | all | schematic, 634ecf3 |
-| first two SAR decisions in the right direction | 2 | 2 | tt, both seeds | schematic, `signoff sim` mod_run at tt after the change |
-| cycles from reset release to the second decision | at most 200 | 194.75 | tt, both seeds | schematic, `signoff sim` mod_run at tt after the change |
-| whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.13 mV (code read back 32) | tt | schematic, 634ecf3 (before the change) |
-| analog supply current while converting | at most 800 uA | 466.7 uA | tt | schematic, 634ecf3 (before the change) |
+| amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.6 dB | ff_hot | schematic |
+| phase margin, differential loop (phase 2, hold, reset) | at least 55 deg | 71.4 deg | ff_hot | schematic |
+| phase margin, CMFB loop (phase 2, hold, reset) | at least 55 deg | 88.6 deg | ff_hot | schematic |
+| first integrator settling to 0.1% | at most 150 ns | 79.0 ns | ss_cold | schematic |
+| trim DAC least step (monotonic) | at least 0 mV | 0.666 mV | tt, seed 3 | schematic |
+| trim DAC largest step | at most 0.8 mV | 0.748 mV | ss_cold, seed 5 | schematic |
+| trim reach below code 32 | at least 20 mV | 21.46 mV | tt, seed 3 | schematic |
+| trim reach above code 32 | at least 20 mV | 20.78 mV | tt, seed 3 | schematic |
+| amplifier offset beside the input at code 32, before trim | reported | -0.22 to 8.47 mV | 15 samples | schematic |
+| trim reference loop phase margin | at least 55 deg | 72.3 deg | ss_cold | schematic |
+| master bias start-up | at most 10 us | 0 us (clipped, see the design notes) | all | schematic |
+| first two SAR decisions in the right direction | 2 | 2 | all six corner and seed runs | schematic |
+| cycles from reset release to the second decision | at most 200 | 194.75 | all six runs | schematic |
+| whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.52 mV (code read back 32) | tt | schematic |
+| analog supply current while converting | at most 800 uA | 466.9 uA | tt | schematic |
 
-The SAR rows at ss_cold and ff_hot, and mod_tt with the trim current on its new side, come from the
-next sign-off run. The calibration and modulator model, the residual offset after calibration, the
-SNDR, the logic's bench and flow, and the layout are not built yet, and signoff/pending lists them.
+The calibration and modulator model, the residual offset after calibration, the SNDR, the logic's
+bench and flow, and the layout are not built yet, and signoff/pending lists them.
 
 ## Using it
 
