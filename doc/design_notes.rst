@@ -186,5 +186,6 @@ The clean-clone sign-off run of commit 0588507 (``.ci/run``, 00:29 to 01:21, 52 
 gave sar_first_two 2 and sar_cycles 194.75 at all six corner and seed runs of mod_run. The
 offsets at code 32 were +2.80 and -1.05 mV at tt, +2.65 and -1.34 mV at ss_cold, and +2.89 and
 -0.46 mV at ff_hot, and the bitstream offset less the DC offset at code 32 lay between -0.054 and
-+0.107 mV. That run started mod_tt only after about 20 minutes, so it ended last, about 32 minutes
++0.107 mV, taken with g = 1 (the fit of g and the own offset is not built yet), so the 0.107 mV
+at ss_cold is not yet a measured miss of the 0.1 mV budget. That run started mod_tt only after about 20 minutes, so it ended last, about 32 minutes
 later; mod_tt gave dc_error_mv 0.52 with the trim current on its new side.
