@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib wholechip.tcl]
 
 set root [pwd]
-cd [wholechip::env SIGNOFF_DIR]
+cd [ngspice::env SIGNOFF_DIR]
 
 set m 46
 set vref_mv 1200.0
@@ -17,7 +17,7 @@ set first_symbol [expr {int($release) + 7}]
 set force_cycle [expr {int($release) + 198}]
 set hold 4
 set trial_codes {16 48 8 24 40 56}
-set vddd [wholechip::env SIGNOFF_VDDD]
+set vddd [ngspice::env SIGNOFF_VDDD]
 set t_force [wholechip::edge $force_cycle]
 set stop [wholechip::edge [expr {$force_cycle + $hold * [llength $trial_codes]}]]
 
@@ -45,7 +45,7 @@ foreach pin {calshort intrst} {
 }
 
 set probes {v(qh) v(ql) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xcore.x1p) v(xcore.x1n)}
-puts "mod_run: calibration from reset, corner [wholechip::env SIGNOFF_CORNER], seed [wholechip::env SIGNOFF_SEED]"
+puts "mod_run: calibration from reset, corner [ngspice::env SIGNOFF_CORNER], seed [ngspice::env SIGNOFF_SEED]"
 puts "mod_run: reset released at cycle $release, bench takes the pins at cycle $force_cycle"
 wholechip::run [wholechip::deck "cendel mod_run" $root 0.0 0 0 $force $stop $probes]
 set rows [measure::read_wrdata out.txt [llength $probes]]

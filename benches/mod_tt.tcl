@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib wholechip.tcl]
 
 set root [pwd]
-cd [wholechip::env SIGNOFF_DIR]
+cd [ngspice::env SIGNOFF_DIR]
 
 # conversion window: a sinc2 of M = 96 over 191 symbols from the reset state
 set m 96
@@ -11,7 +11,7 @@ set first 27
 set stop [wholechip::edge [expr {$first + 2 * $m + 2}]]
 set probes {v(qh) v(ql) v(intrst) i(vdda_src) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
 
-puts "mod_tt: 0.3 V DC, code 32, corner [wholechip::env SIGNOFF_CORNER]"
+puts "mod_tt: 0.3 V DC, code 32, corner [ngspice::env SIGNOFF_CORNER]"
 wholechip::run [wholechip::deck "cendel mod_tt" $root 0.3 1 32 "" $stop $probes]
 set rows [measure::read_wrdata out.txt [llength $probes]]
 

@@ -12,9 +12,6 @@ namespace eval trim {
     variable early 100e-9
 }
 
-# corner environment; a missing variable is an error
-proc trim::env {name} { return [ngspice::env $name] }
-
 # times of the sweep: hold from the last phase 2, then one window per code
 proc trim::hold_time {} {
     variable period
@@ -54,8 +51,8 @@ proc trim::deck {} {
     variable cycles
     variable average
     variable early
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
+    set header [ngspice::env SIGNOFF_HEADER]
+    set netlist [ngspice::env SIGNOFF_NETLIST]
     set edge 2e-9
     set ph1_start [expr {$clock_start + 2e-9}]
     set ph2_start [expr {$clock_start - 10.3e-9}]
@@ -196,8 +193,8 @@ proc trim::figure {log name} {
     return $value
 }
 
-cd [trim::env SIGNOFF_DIR]
-puts "trim: corner [trim::env SIGNOFF_CORNER], seed [trim::env SIGNOFF_SEED]"
+cd [ngspice::env SIGNOFF_DIR]
+puts "trim: corner [ngspice::env SIGNOFF_CORNER], seed [ngspice::env SIGNOFF_SEED]"
 set log [ngspice::run [trim::deck]]
 
 # offsets, and how far each still moved in its last 100 ns

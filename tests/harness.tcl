@@ -17,3 +17,10 @@ proc check {name condition} {
 proc fails {script} {
     return [catch {uplevel 1 $script}]
 }
+
+# print the tally and exit non-zero when any check failed
+proc report {} {
+    global passed failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}

@@ -72,5 +72,4 @@ check "garbled value fails" {[fails {measure::read_wrdata $path 1}]}
 check "missing file fails" {[fails {measure::read_wrdata [file join $dir none.txt] 1}]}
 check "mean of nothing fails" {[fails {measure::mean {}}]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report

@@ -28,5 +28,4 @@ check "failed measurement fails" {[fails {ngspice::run "* bad meas\nv1 a 0 1\nr1
 check "missing corner variable fails" {[fails {ngspice::env SIGNOFF_NO_SUCH_VARIABLE}]}
 
 cd $here
-puts "$passed passed, $failed failed"
-if {$failed} { exit 1 }
+report

@@ -86,5 +86,4 @@ check "short sweep fails" {[fails {trimsweep::steps [lrange $rising 0 62]}]}
 check "garbled sweep fails" {[fails {trimsweep::step_max [lreplace $rising 5 5 abc]}]}
 check "flat sweep has no polarity" {[fails {trimsweep::polarity [lrepeat 64 1.0]}]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report

@@ -10,9 +10,6 @@ namespace eval wholechip {
     variable threshold 0.6
 }
 
-# corner environment; a missing variable is an error
-proc wholechip::env {name} { return [ngspice::env $name] }
-
 # time of the rising clock edge of cycle n
 proc wholechip::edge {n} {
     variable period
@@ -34,10 +31,10 @@ proc wholechip::deck {title root vin bypass code force_lines stop_time probes} {
     variable period
     variable clock_start
     variable release_cycle
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
+    set header [ngspice::env SIGNOFF_HEADER]
+    set netlist [ngspice::env SIGNOFF_NETLIST]
     set image [logic_image $root]
-    set vddd [env SIGNOFF_VDDD]
+    set vddd [ngspice::env SIGNOFF_VDDD]
     set half_vddd [expr {$vddd / 2.0}]
     set release [edge $release_cycle]
     set half [expr {$period / 2.0}]
