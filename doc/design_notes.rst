@@ -33,15 +33,20 @@ Ladder resistance
 A first ladder of four 2.6 kohm sections drew far more than the 12 uA that the reference allows.
 It is now 16 equal rppd units of 7.3 kohm, 116 kohm in all, 10.3 uA at tt.
 
-Start-up figure to check
-------------------------
+Start-up figure clipped at zero
+-------------------------------
 
-The startup bench reports t_start_us = 0 at tt, ss_cold and ff_hot, because the core starts during
-the 5 us ramp, before the supply reaches 90%. The figure is clipped at zero. The bench also prints
-t_half_from_zero_us, which is 2.51 us at tt, so the start is seen. A faster ramp is needed before
-the figure says much. A scratch run that held the core at zero current with the supply up and then
-released it started in about 40 ns even with the kick device disconnected, so neither run shows
-that the start-up path is needed. The bench is to be rebuilt around a held zero-current state.
+The first startup bench timed the bias from a 5 us supply ramp and reported t_start_us = 0 at tt,
+ss_cold and ff_hot, because the core started by coupling during the ramp, before the supply reached
+90%. It would have passed with the start-up device removed.
+
+The bench now holds both core gates at their off rails (ng at vssa, pg at vdda) with bench switches
+until 10 us, long after the supply is up, and times the start from the release. With the kick device
+the current is within 5% in 51, 49 and 50 ns at tt, ss_cold and ff_hot (held current 0.25 nA, 2 pA
+and 0.4 nA). With the kick device deleted (the fault tests/faults/bias_no_startup.patch) the core
+stays at 63 pA at tt and 2 pA at ss_cold for the whole 20 us window, and leakage alone starts it
+after 13.3 us at ff_hot, so the row fails at every corner (``signoff sim ... startup`` on a patched
+copy, schematic). A core that ends below 1 uA gets the 20 us window as its figure.
 
 Bias current spread
 -------------------
