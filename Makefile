@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cendel.toml
 BLOCK_BENCHES := ota_dc ota_ac settle trim_ref startup trim
 
-.PHONY: all rtl tt corners test check clean
+.PHONY: all rtl tt corners trst mc ota_layout test check clean
 
 all: rtl
 
@@ -28,8 +28,28 @@ corners: rtl
 	  done; \
 	done
 
+# minimum reset time at the slowest corner
+trst: rtl
+	$(SIGNOFF) sim $(CONFIG) trst --corner ss_cold
+
+# trim rows and the amplifier's offset over 30 mismatch samples at tt
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/mc
+	tclsh benches/mc_spread.tcl build/mc/spec/values.csv
+
+# the drawn amplifier and trim DAC
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/cendel_ota.gds build/layout/cendel_trimdac.gds
+
+ota_layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl cells/%.spice
+	mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl
+
 test:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_spread.tcl
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_ngspice.tcl
 

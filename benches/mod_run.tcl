@@ -8,7 +8,7 @@ set m 46
 set vref_mv 1200.0
 set a1 0.25
 set bound_mv [measure::sinc2_bound_mv $m $vref_mv]
-set release $wholechip::release_cycle
+set release [wholechip::release_cycle]
 set first_symbol [expr {int($release) + 7}]
 
 # After the second decision the bench takes the logic's pins over through 10 ohm, holds
@@ -105,6 +105,17 @@ set x1_start [wholechip::x1_mv $rows 9 10 [list $first_symbol]]
 set x1_end [wholechip::x1_mv $rows 9 10 [list [expr {$first_symbol + 2 * $m - 1}]]]
 set loop_mv [measure::window_offset_mv $symbols $x1_start $x1_end $a1 $vref_mv]
 
+# resolution of that view: how far x1 still moves in the 5 ns before each reading
+proc x1_read_error_mv {rows n} {
+    set t [expr {[wholechip::edge $n] + $wholechip::period / 2.0 - 6e-9}]
+    set now [expr {[measure::at $rows 9 $t] - [measure::at $rows 10 $t]}]
+    set before [expr {[measure::at $rows 9 [expr {$t - 5e-9}]] - [measure::at $rows 10 [expr {$t - 5e-9}]]}]
+    return [expr {1e3 * abs($now - $before)}]
+}
+set read_error [expr {[x1_read_error_mv $rows $first_symbol] + \
+                      [x1_read_error_mv $rows [expr {$first_symbol + 2 * $m - 1}]]}]
+set resolution_mv [expr {$read_error / ($a1 * (2 * $m - 1))}]
+
 puts "code_at_release = $start_code"
 foreach code [lsort -integer [dict keys $offsets]] {
     puts "offset_${code}_mv = [format %.4f [dict get $offsets $code]]"
@@ -116,5 +127,6 @@ puts "tie_bound_2_mv = [format %.4f $bound_mv]"
 puts "first_count = $count"
 puts "loop_offset_mv = [format %.4f $loop_mv]"
 puts "bitstream_offset_mv = [format %.4f [expr {$loop_mv - [dict get $offsets 32]}]]"
+puts "bitstream_offset_resolution_mv = [format %.5f $resolution_mv]"
 puts "sar_correct = $correct"
 puts "sar_cycles = [format %.2f [expr {[lindex $changes 1] - $release}]]"

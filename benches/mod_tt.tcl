@@ -7,7 +7,7 @@ cd [ngspice::env SIGNOFF_DIR]
 # conversion window: a sinc2 of M = 96 over 191 symbols from the reset state
 set m 96
 set vref_mv 1200.0
-set first 27
+set first [expr {int([wholechip::release_cycle]) + 4}]
 set stop [wholechip::edge [expr {$first + 2 * $m + 2}]]
 set probes {v(qh) v(ql) v(intrst) i(vdda_src) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
 
@@ -17,7 +17,7 @@ set rows [measure::read_wrdata out.txt [llength $probes]]
 
 # start at the first falling clock edge after int_rst falls
 set start -1
-for {set n 20} {$n < 40} {incr n} {
+for {set n [expr {$first - 4}]} {$n < $first + 10} {incr n} {
     set t [expr {[wholechip::edge $n] + $wholechip::period / 2.0}]
     if {[measure::at $rows 3 $t] < $wholechip::threshold} { set start $n; break }
 }

@@ -72,4 +72,12 @@ check "garbled value fails" {[fails {measure::read_wrdata $path 1}]}
 check "missing file fails" {[fails {measure::read_wrdata [file join $dir none.txt] 1}]}
 check "mean of nothing fails" {[fails {measure::mean {}}]}
 
+# settling index
+set ramp {10.0 5.0 2.0 1.2 1.04 1.01 1.0 1.0 1.0 1.0 1.0 1.0}
+check "settles where the band holds" {[measure::settled_index $ramp 0.05] == 4}
+check "wider band settles earlier" {[measure::settled_index $ramp 1.0] == 2}
+check "falling side too" {[measure::settled_index [lmap v $ramp {expr {2.0 - $v}}] 0.05] == 4}
+check "late step is not settled" {[measure::settled_index {1 1 1 1 1 1 1 1 1 2 2 2} 0.1] == -1}
+check "too few values fail" {[fails {measure::settled_index {1 1 1} 0.1}]}
+
 report

@@ -106,3 +106,17 @@ proc measure::mean {values} {
     if {[llength $values] == 0} { error "mean of no values" }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
+
+# first index from which every value stays within band of the last one; -1 when that holds
+# only over the last five values, too few to call settled
+proc measure::settled_index {values band} {
+    set n [llength $values]
+    if {$n < 6} { error "too few values to judge settling" }
+    set final [lindex $values end]
+    set index 0
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $final) > $band} { set index [expr {$i + 1}]; break }
+    }
+    if {$index > $n - 6} { return -1 }
+    return $index
+}
