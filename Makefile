@@ -54,8 +54,10 @@ test:
 	tclsh tests/test_ngspice.tcl
 
 # what CI runs
-check: rtl test
+check: rtl ota_layout test
 	@echo "pending rows:"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+	$(SIGNOFF) run signoff/cendel_ota.toml
+	$(SIGNOFF) run signoff/cendel_trimdac.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

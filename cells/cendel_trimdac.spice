@@ -2,9 +2,54 @@
 .subckt cendel_trimdac c5 c4 c3 c2 c1 c0 refp refn ibias ioutp ioutn vdda vssa
 
 * divider and sense resistor, one bar shape
-xrtop refp tap vssa rppd w=0.5u l=84.5u b=7 ; same bar as the sense resistor, so the tap sits at half the reference
-xrbot tap refn vssa rppd w=0.5u l=84.5u b=7 ; divider twin
-xrsense sense refn vssa rppd w=0.5u l=84.5u b=7 ; 350 kohm, carries 16 units at half the reference
+xrtop1 refp top1 vssa rppd w=0.5u l=42.31u b=0 ; drawn as 16 straight bars in place of one l=84.5u b=7 bend, each sized to keep its 346 kohm; same bars as the sense resistor, so the tap sits at half the reference
+xrtop2 top1 top2 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop3 top2 top3 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop4 top3 top4 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop5 top4 top5 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop6 top5 top6 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop7 top6 top7 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop8 top7 top8 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop9 top8 top9 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop10 top9 top10 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop11 top10 top11 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop12 top11 top12 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop13 top12 top13 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop14 top13 top14 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop15 top14 top15 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrtop16 top15 tap vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot1 tap bot1 vssa rppd w=0.5u l=42.31u b=0 ; divider twin, 16 bars
+xrbot2 bot1 bot2 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot3 bot2 bot3 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot4 bot3 bot4 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot5 bot4 bot5 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot6 bot5 bot6 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot7 bot6 bot7 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot8 bot7 bot8 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot9 bot8 bot9 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot10 bot9 bot10 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot11 bot10 bot11 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot12 bot11 bot12 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot13 bot12 bot13 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot14 bot13 bot14 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot15 bot14 bot15 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrbot16 bot15 refn vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense1 sense sen1 vssa rppd w=0.5u l=42.31u b=0 ; 350 kohm in 16 bars, carries 16 units at half the reference
+xrsense2 sen1 sen2 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense3 sen2 sen3 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense4 sen3 sen4 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense5 sen4 sen5 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense6 sen5 sen6 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense7 sen6 sen7 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense8 sen7 sen8 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense9 sen8 sen9 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense10 sen9 sen10 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense11 sen10 sen11 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense12 sen11 sen12 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense13 sen12 sen13 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense14 sen13 sen14 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense15 sen14 sen15 vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
+xrsense16 sen15 refn vssa rppd w=0.5u l=42.31u b=0 ; bar of the same chain
 
 * loop amplifier on the ib_trim sink
 xnsense mirror sense ibias vssa sg13_hv_nmos w=2u l=10u ng=1 as=0 ; strong inversion, low gm keeps the loop well inside the sources' own bandwidth
@@ -121,10 +166,4 @@ xib1n c1b c1 vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0 ; logic
 xib0p c0b c0 vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0 ; logic
 xib0n c0b c0 vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0 ; logic
 
-* wire loads
-xcp_gate gate vssa cparasitic c=20f
-xcp_sense sense vssa cparasitic c=5f
-xcp_tap tap vssa cparasitic c=5f
-xcp_ioutp ioutp vssa cparasitic c=10f
-xcp_ioutn ioutn vssa cparasitic c=10f
 .ends cendel_trimdac
