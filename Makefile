@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cendel.toml
 BLOCK_BENCHES := ota_dc ota_ac settle trim_ref startup trim
 
-.PHONY: all rtl tt corners trst mc ota_layout test check clean
+.PHONY: all rtl tt corners trst mc ota_layout sim_netlists test check clean
 
 all: rtl
 
@@ -43,6 +43,19 @@ LAYOUTS := build/layout/cendel_ota.gds build/layout/cendel_trimdac.gds
 
 ota_layout: $(LAYOUTS)
 
+# Magic's extraction with fingers and resistor bars merged, for the whole-circuit runs
+SIM_NETLISTS := build/sim/cendel_ota.spice build/sim/cendel_trimdac.spice
+
+sim_netlists: $(SIM_NETLISTS)
+
+.PRECIOUS: build/extracted/%.spice
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/sim/%.spice: build/extracted/%.spice layout/reduce_netlist.tcl
+	tclsh layout/reduce_netlist.tcl $< $@
+
 build/layout/%.gds: layout/%.tcl cells/%.spice
 	mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl
@@ -50,11 +63,12 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_spread.tcl
+	tclsh tests/test_reduce.tcl
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_ngspice.tcl
 
 # what CI runs
-check: rtl ota_layout test
+check: rtl ota_layout sim_netlists test
 	@echo "pending rows:"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run signoff/cendel_ota.toml
 	$(SIGNOFF) run signoff/cendel_trimdac.toml

@@ -194,3 +194,124 @@ offsets at code 32 were +2.80 and -1.05 mV at tt, +2.65 and -1.34 mV at ss_cold,
 +0.107 mV, taken with g = 1 (the fit of g and the own offset is not built yet), so the 0.107 mV
 at ss_cold is not yet a measured miss of the 0.1 mV budget. That run started mod_tt only after about 20 minutes, so it ended last, about 32 minutes
 later; mod_tt gave dc_error_mv 0.52 with the trim current on its new side.
+
+Minimum reset time
+------------------
+
+The first whole-circuit benches released reset at cycle 24.25, which was chosen by eye. The trst
+bench now holds the whole circuit in reset for 60 cycles with the inputs shorted and reads, at the
+end of phase 1 of every cycle, VCM, the bias gate, the common mode of both integrators and x1. At
+ss_cold (``signoff sim signoff/cendel.toml trst --corner ss_cold``, schematic) the bias gate and
+x1 were within their bands from the first cycles (x1 within 0.05 mV from cycle 6), the integrators'
+common modes within 5 mV from cycle 27, and VCM within 1 mV from cycle 30. VCM follows the
+reference's common mode with a time constant of about 5.6 cycles at this corner, and the
+integrators' common modes follow VCM. Counted from the moment the supplies and the reference's
+common mode are within 1% (4.95 us into the 5 us ramps), everything had settled 31.9 cycles later.
+
+T_RST is therefore 36 clock cycles (14.1 us at 2.56 MHz), 13% above the slowest measured corner,
+and the first count starts six cycles after the release (two for the reset synchroniser and four
+settling cycles). mod_run and mod_tt release reset at exactly T_RST. The slower VCM costs no row, so
+it keeps its decoupling.
+
+KLU in the whole-circuit decks
+------------------------------
+
+The same 40-cycle whole-circuit run at tt (schematic, scratch run with the current cells, while two
+other simulations shared the machine) took 365.6 s with Sparse and 297.9 s with KLU, both with
+``xtrtol=7 rshunt=1e12 method=trap``. The symbols agreed in all 38 compared cycles and x1 within
+0.6 uV at every phase end. The whole-circuit decks now use KLU. With the shunts in place, KLU did not
+stop with the timestep failure that the kit notes describe for a deck without them.
+
+Device margins on the extracted amplifier
+-----------------------------------------
+
+ota_dc read gm1 and each device's saturation margin by device name. On an extracted netlist the
+devices are renumbered, so that deck would stop with an error once the amplifier is drawn. The
+amplifier fixture is now shared by ota_dc (gain and current, which read only nets and sources) and
+ota_op (each device's vds minus vdsat at the end of phase 2, gm1 and the current), and ota_op is
+run on the schematic with ``signoff sim signoff/cendel.toml ota_op --schematic``. At both input
+common modes the least margin is 210, 269 and 122 mV at tt, ss_cold and ff_hot (the fold sinks),
+gm1 is 312, 281 and 341 uS, and the amplifier draws 215.6, 157.6 and 312.2 uA (ota_op, schematic).
+The amplifier is inside its 250 uA at tt; at ff_hot it draws 312 uA because the bias current
+rises with the corner.
+
+Drawn amplifier
+---------------
+
+layout/cendel_ota.tcl places the kit's Magic device generators and wires them with explicit boxes
+and vias. The floorplan is mirror-symmetric about the amplifier's axis, and every twin sits at its
+mirror place. The input pair is twelve single 10 um by 0.6 um fingers (the bias core's device) in
+an ABBA pattern three times, common-centroid, with dummies at both ends, in its own n-well tied to
+common. Every other device row has dummies at its ends. The cell is 140.9 um by 140.9 um
+(19,906 um2). ``signoff run signoff/cendel_ota.toml`` passes DRC, LVS and extraction, with 1107 fF
+of wiring capacitance, and gives gain_min_db of 82.43, 83.94 and 79.90 dB at tt, ss_cold and
+ff_hot on the extracted netlist (ota_gain, which holds the amplifier alone with an ideal 10 uA bias).
+
+Failures met while drawing it:
+
+- The kit's rppd generator stops with an "Empty stack" error in snake mode. The bent resistors are
+  drawn as straight bars in series (13, 20, 10 and 10 bars of 0.5 um by 96 um), and the schematic
+  says the same. The bends' length is lost, about 0.4% of each resistor by the model's formula.
+- With the generator's gate vias on, the gate's Metal2 sat 0.15 um from the source and drain
+  stripes (M2.b). The gates are strapped in Metal1 instead and brought out beyond the strap.
+- The first DRC pass found minimum-area pads on the resistor ends (M2.d), notches where 0.3 um
+  wires met 0.42 um via pads (now all wires are 0.42 um), a via1 stacked on the generator's own
+  (V1.b), and a thick-oxide outline around a 0.3 um tap (TGO.f, the taps are now 0.4 um, and the
+  n-well grew to 0.85 um around the ring for NW.e1).
+- The Magic cap generator's parameter check limits a side to 30 um, so the 35 um Miller capacitors
+  are drawn by calling its draw procedure directly. DRC and LVS accept them.
+- Magic crashed in about one run in three when it set the EXTBlock mask hint on the resistors.
+  Both scripts now write a small GDS cell with the EXTBlock boxes from Tcl and read it with
+  ``gds readonly true``.
+
+The layout fault tests/faults/cendel_ota_layout_missing_via.patch drops the via where firstp lands
+on the cascode drain strap, and LVS fails (31 nets against 30).
+
+Drawn trim DAC
+--------------
+
+layout/cendel_trimdac.tcl draws the 79 current-source units (reference 16, segments 7 by 8, bits
+4, 2 and 1) as one row of identical 1 um by 40 um fingers with two dummies at each end. The row is
+mirror-symmetric about bit 0 at its centre, so every segment's and bit's centroid is at the centre,
+and each segment's four pairs have the same sum of squared offsets within 0.3%. bit 2 and bit 1
+interleave with the segment that turns on at the 31 to 32 carry, so a quadratic gradient gives
+about the same error at every carry. The three rppd resistors are 16 straight bars each (the
+schematic says the same, within 0.013% of the bent bar in a scratch ngspice deck), interleaved
+ABCCBA with a dummy bar at each end. The loop pair and the mirror are each two identical cells side
+by side. The cell is 295.6 um by 89.3 um (26,394 um2).
+
+``signoff run signoff/cendel_trimdac.toml`` passes DRC, LVS and extraction with 3250 fF of wiring
+capacitance (1230 fF of it on the sources' gate, mostly to vdda), and gives trim_ref_pm of 71.3,
+66.4 and 76.4 deg at tt, ss_cold and ff_hot on the extracted netlist (trimdac_ref, the DAC alone
+with an ideal 5 uA bias). The ioutp and ioutn tracks were moved beside empty tracks, which cut
+them from about 90 fF to 25 fF, because they load the amplifier's fold nodes.
+
+Failures met while drawing it: the unused gate contacts of the short devices were under minimum
+area (M1.d, now padded), the dummy bar ends' Metal2 pads were isolated (M2.d), the middle of each
+40 um unit lay about 21 um from a well tie (LU.a, tie strips now run between all units, which
+raised the unit pitch from 2.24 to 3.0 um), and pin pads and track ends at the 0.8 um resistor
+pitch were too close (M2.b, M3.b).
+
+The layout fault tests/faults/cendel_trimdac_layout_SLIP.patch gives one NMOS of level 3 its gate
+from c3 instead of c4, and LVS fails.
+
+Whole circuit on the extracted cells
+------------------------------------
+
+Magic extracts every finger as its own transistor and every resistor bar as its own rppd, and each
+is a compact-model instance: the extracted amplifier has 153 transistors and 55 bars against 36 and
+6 in the schematic, and the trim DAC 161 and 50 against 89 and 5. The same 40-cycle whole-circuit
+run at tt (scratch runs side by side, KLU) took 451 s on the schematics and 772 s on Magic's
+extraction of both cells, so mod_run would no longer fit CI.
+
+layout/reduce_netlist.tcl therefore merges parallel fingers into one instance with ng fingers
+(drain and source areas summed), drops dummies whose terminals all sit on one net, and joins series
+rppd bars whose inner nodes touch only capacitors. A joined bar keeps every bar's contact heads
+through rzspec (a four-bar chain and one bar with four times rzspec gave the same resistance to ten
+digits in ngspice), and the capacitors of an inner node move half to each end of the chain. The
+reduced netlists keep 99.5% and 99.7% of Magic's capacitance. signoff/cendel.toml simulates them
+(``make sim_netlists``), and the analog configurations of the two cells keep Magic's own netlist.
+
+On the 40-cycle run the reduced netlists took 488 s, and with the fingers merged but the bars kept
+559 s. Against Magic's netlist at tt, ota_dc gave 82.468 against 82.472 dB and the same 215.77 uA,
+and trim_ref gave 71.7 against 72.1 deg and the same 108.40 nA unit current.
