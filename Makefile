@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cendel.toml
 BLOCK_BENCHES := ota_dc ota_ac settle trim_ref startup trim
 
-.PHONY: all rtl tt corners trst mc ota_layout sim_netlists test check clean
+.PHONY: all rtl tt corners trst mc crossings ota_layout sim_netlists test check clean
 
 all: rtl
 
@@ -36,6 +36,12 @@ trst: rtl
 mc: rtl
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/mc
 	tclsh benches/mc_spread.tcl build/mc/spec/values.csv
+
+# each block's shortest bench at the crossing corners, outside CI
+CROSSINGS := ss_hv_cold,ff_lv_hot,ss_passive_bcs,ff_passive_wcs
+
+crossings: rtl sim_netlists
+	$(SIGNOFF) sim benches/crossings.toml ota_dc ota_ac settle startup trim_ref --corner $(CROSSINGS) -j 2 --out build/crossings
 
 # the drawn amplifier and trim DAC
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -315,3 +315,64 @@ reduced netlists keep 99.5% and 99.7% of Magic's capacitance. signoff/cendel.tom
 On the 40-cycle run the reduced netlists took 488 s, and with the fingers merged but the bars kept
 559 s. Against Magic's netlist at tt, ota_dc gave 82.468 against 82.472 dB and the same 215.77 uA,
 and trim_ref gave 71.7 against 72.1 deg and the same 108.40 nA unit current.
+
+Crossing corners
+----------------
+
+benches/crossings.toml adds four corners to the locked three: ss_hv_cold (ss, 3.6 V, -40 C),
+ff_lv_hot (ff, 3.0 V, 125 C), ss_passive_bcs (ss MOS with bcs resistors and capacitors, 3.0 V,
+-40 C) and ff_passive_wcs (ff MOS with wcs passives, 3.6 V, 125 C). ``make crossings`` runs each
+block's shortest bench there. The figures below come from two ``signoff sim benches/crossings.toml``
+runs with the same benches and corners (ota_dc, ota_ac, startup and trim_ref, then settle), on the
+schematics of commit 116a920, before the amplifier and the trim DAC were drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_passive_bcs
+     - ff_passive_wcs
+   * - ota_dc gain_min_db
+     - 83.1
+     - 81.0
+     - 82.0
+     - 82.1
+   * - ota_dc iamp_ua
+     - 173.6
+     - 296.3
+     - 201.6
+     - 245.3
+   * - ota_ac pm_dm_deg
+     - 78.7
+     - 0 (hold missed, see below)
+     - 71.4
+     - 76.5
+   * - ota_ac pm_cm_deg
+     - 93.9
+     - 0 (hold missed, see below)
+     - 89.0
+     - 92.7
+   * - settle t_settle_ns
+     - 79.0
+     - 52.5
+     - 43.5
+     - 62.9
+   * - startup t_start_us
+     - 0.046
+     - 0.046
+     - 0.049
+     - 0.059
+   * - trim_ref pm_deg
+     - 72.2
+     - 74.9
+     - 73.9
+     - 73.5
+
+At ff_lv_hot, ota_ac's bisection of the cmfb hold in the fourth configuration (inputs on the
+outputs, phase 1 held) ended 17 mV from the settled cmfb with the output common mode 1.3 V off, so
+the bench set both margins to 0 as it must. The margins it measured in that configuration were 76.7
+and 91.3 deg, and the other three configurations gave at least 70.4 and 88.2 deg. The miss is in
+the bench's operating point, not in the loop, but it stays listed in signoff/pending until the
+bench finds the hold there. The trim and trst benches have not been run at the crossings yet.
