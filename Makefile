@@ -70,6 +70,8 @@ test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_spread.tcl
 	tclsh tests/test_reduce.tcl
+	tclsh tests/test_calloop.tcl
+	tclsh tests/test_ownoffset.tcl
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_ngspice.tcl
 

@@ -1,6 +1,8 @@
-# cendel trim sweep, 64 codes in one run
+# cendel trim sweep, own offset and calibration
 source [file join [file dirname [info script]] lib trimsweep.tcl]
 source [file join [file dirname [info script]] lib ngspice.tcl]
+source [file join [file dirname [info script]] lib ownoffset.tcl]
+source [file join [file dirname [info script]] lib calloop.tcl]
 
 namespace eval trim {
     variable period 390.625e-9
@@ -136,7 +138,8 @@ vmetern dacn trimp 0
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(cmfb) vmeter_trim#branch vmeterp#branch vmetern#branch
 stop when time > $hold
-tran 1n $stop uic
+* A 5 ns step cap gave the same 64 offsets as 1 ns, to the printed microvolt, in half the time.
+tran 1n $stop 0 5n uic
 
 * hold cmfb at its settled value
 meas tran cmfb_settled avg v(cmfb) from=$settled_from to=$settled_to
@@ -193,8 +196,30 @@ proc trim::figure {log name} {
     return $value
 }
 
+set root [pwd]
 cd [ngspice::env SIGNOFF_DIR]
 puts "trim: corner [ngspice::env SIGNOFF_CORNER], seed [ngspice::env SIGNOFF_SEED]"
+
+# own offset from the clocked first integrator, in its own folder
+file mkdir own
+cd own
+puts "trim: own offset of the first integrator at codes $ownoffset::codes"
+set own_log [ngspice::run [ownoffset::deck [ngspice::env SIGNOFF_HEADER] [ngspice::env SIGNOFF_NETLIST] $root]]
+cd ..
+set vref_mv [ownoffset::read_vref $own_log]
+set own [ownoffset::evaluate [ownoffset::read_x1 $own_log] $vref_mv]
+set g [dict get $own g]
+dict for {code value} [dict get $own offsets] {
+    puts "own run: amplifier offset [format %.4f $value] mV at code $code,\
+          level-0 drift [format %.4f [dict get $own drifts $code]] mV a cycle over a1"
+}
+puts "own run: outer levels fit with a slope of [format %.5f [dict get $own g_pair]] against g of\
+      [format %.5f $g], hold settled to [format %.2f [expr {1e3 * [dict get $own settling]}]] uV"
+if {[dict get $own settling] > 0.005} { error "x1 still settling at the end of an int_rst hold" }
+if {$g < 0.9 || $g > 1.2} { error "g of [format %.4f $g] lies outside 0.9 to 1.2, so the fit is wrong" }
+
+# The sweep is a second ngspice run, so its amplifier is another mismatch draw of this
+# sample. The own offset is taken net of its own run's amplifier offset, so it carries over.
 set log [ngspice::run [trim::deck]]
 
 # offsets, and how far each still moved in its last 100 ns
@@ -214,6 +239,16 @@ set i_out [trim::figure $log i_out]
 set cmfb_moved [expr {1e3 * abs([trim::figure $log cmfb_last] - [trim::figure $log cmfb_first])}]
 puts "cmfb held at [format %.4f [trim::figure $log cmfb_settled]] V, moved [format %.3f $cmfb_moved] mV over the sweep"
 
+# calibration through the logic on the loop model, with this sample's offsets
+calloop::write_input [file join [pwd] cal_loop.in] $g $vref_mv [dict get $own own_zero] \
+    [dict get $own own_plus] [dict get $own own_minus] $offsets
+set cal [calloop::parse [calloop::run $root [file join [pwd] cal_loop.in]]]
+set code [dict get $cal code]
+set total [calloop::total_mv $g [lindex $offsets $code] [dict get $own own_zero] [dict get $own own_plus] \
+               [dict get $own own_minus] [dict get $cal plus] [dict get $cal zero] [dict get $cal minus]]
+puts "loop model: code $code, levels +1, 0 and -1 used [dict get $cal plus], [dict get $cal zero]\
+      and [dict get $cal minus] times after cal_done"
+
 puts "step_min_mv = [format %.4f [trimsweep::step_min $offsets]]"
 puts "step_max_mv = [format %.4f [trimsweep::step_max $offsets]]"
 puts "reach_low_mv = [format %.3f [trimsweep::reach_low $offsets]]"
@@ -225,3 +260,12 @@ puts "out_cm_mv = [format %.1f [expr {1e3 * [trim::figure $log out_cm]}]]"
 puts "i_trim_ua = [format %.2f [expr {1e6 * [trim::figure $log i_trim]}]]"
 puts "i_unit_na = [format %.2f [expr {1e9 * $i_out / 63.0}]]"
 puts "gm1_trim_us = [format %.1f [expr {2e9 * $i_out / 63.0 / abs($lsb)}]]"
+puts "g = [format %.5f $g]"
+puts "own_zero_mv = [format %.4f [dict get $own own_zero]]"
+puts "own_plus_mv = [format %.4f [dict get $own own_plus]]"
+puts "own_minus_mv = [format %.4f [dict get $own own_minus]]"
+puts "own_pair_mv = [format %.4f [dict get $own own_pair]]"
+puts "cal_code = $code"
+puts "cal_cycles_loop = [format %.2f [dict get $cal cycles]]"
+puts "residual_mv = [format %.4f [calloop::residual_mv $offsets $code]]"
+puts "total_mv = [format %.4f $total]"

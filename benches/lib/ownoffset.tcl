@@ -1,0 +1,294 @@
+# cendel own offset of the first integrator
+
+namespace eval ownoffset {
+    variable period 390.625e-9
+    variable ramp 2e-6
+    variable clock_start 2.5e-6
+    variable a1 0.25
+    variable codes {24 40}
+    variable first_hold 30
+    variable hold 4
+    variable window 6
+    variable pairs 1
+    variable read_at 190e-9
+    variable control_at 10e-9
+    variable level_at 20e-9
+    variable step_max 5e-9
+}
+
+# start of clock cycle n, the rising edge of CLKA
+proc ownoffset::edge {n} {
+    variable period
+    variable clock_start
+    return [expr {$clock_start + $n * $period}]
+}
+
+# Plan the run, one record per cycle (code, int_rst, DAC level) and the cycles whose phase-1
+# end x1 is read for each code: an int_rst hold that reads the offset, a level-0 window from
+# the second cycle after release, then +1 and -1 back to back from where the window ended.
+proc ownoffset::plan {} {
+    variable codes
+    variable first_hold
+    variable hold
+    variable window
+    variable pairs
+    set cycles {}
+    set roles [dict create]
+    set length $first_hold
+    foreach code $codes {
+        for {set k 0} {$k < $length} {incr k} { lappend cycles [list $code 1 0] }
+        set length $hold
+        set n [llength $cycles]
+        dict set roles $code hold [list [expr {$n - 2}] [expr {$n - 1}]]
+
+        # level 0, then the pairs, then one cycle at level 0 that ends with the last reading
+        for {set k 0} {$k < $window + 2} {incr k} { lappend cycles [list $code 0 0] }
+        dict set roles $code window [list [expr {$n + 2}] [expr {$n + 2 + $window}]]
+        dict set roles $code pairs [llength $cycles]
+        for {set k 0} {$k < $pairs} {incr k} {
+            lappend cycles [list $code 0 1] [list $code 0 -1]
+        }
+        lappend cycles [list $code 0 0]
+    }
+    return [dict create cycles $cycles roles $roles]
+}
+
+# every cycle whose phase-1 end is read
+proc ownoffset::read_cycles {plan} {
+    variable pairs
+    set reads {}
+    dict for {code role} [dict get $plan roles] {
+        lappend reads {*}[dict get $role hold] {*}[dict get $role window]
+        set start [dict get $role pairs]
+        for {set k 0} {$k <= 2 * $pairs} {incr k} { lappend reads [expr {$start + $k}] }
+    }
+    return [lsort -integer -unique $reads]
+}
+
+# pwl text for one control, from a level per cycle, switching at offset after each edge
+proc ownoffset::pwl {levels offset high} {
+    variable ramp
+    set value [lindex $levels 0]
+    set points [expr {$value ? "0 0 $ramp $high" : "0 0"}]
+    for {set n 1} {$n < [llength $levels]} {incr n} {
+        set next [lindex $levels $n]
+        if {$next == $value} continue
+        set t [expr {[edge $n] + $offset}]
+        append points "\n+ [format %.9g $t] [expr {$value ? $high : 0}]"
+        append points " [format %.9g [expr {$t + 2e-9}]] [expr {$next ? $high : 0}]"
+        set value $next
+    }
+    return $points
+}
+
+# deck text: first integrator with shorted inputs, forced DAC levels and ideal phases
+proc ownoffset::deck {header netlist root} {
+    variable period
+    variable ramp
+    variable clock_start
+    variable read_at
+    variable control_at
+    variable level_at
+    variable step_max
+    set plan [plan]
+    set cycles [dict get $plan cycles]
+    set count [llength $cycles]
+    set stop [format %.9g [expr {[edge $count] + 2e-9}]]
+
+    # phase edges as the clock generator makes them at tt, from the CLKA edge
+    set ph1_delay [format %.9g [expr {$clock_start + 4.1e-9}]]
+    set ph2_delay [format %.9g [expr {$clock_start + 199.5e-9}]]
+
+    set text "* cendel own offset of the first integrator
+.include $header
+.include $netlist
+.include [file join $root cells top cendel_int.spice]
+.option optran 0 0 0
+
+* KLU gave the same own offsets as Sparse within 0.2 uV at tt, in about four fifths of the time.
+.option klu
+
+* supplies ramp from zero
+vdda_src vdda_s 0 pwl 0 0 $ramp {vdd}
+rdda vdda_s vdda 0.5
+
+* reference through its pins, decoupled off chip, and the ladder for VCM
+vrefp_src refp_s 0 pwl 0 0 $ramp 2.25
+rrefp refp_s refp_b 10
+lrefp refp_b refp 5n
+vrefn_src refn_s 0 pwl 0 0 $ramp 1.05
+rrefn refn_s refn_b 10
+lrefn refn_b refn 5n
+cref refp_b refn_b 100n
+xladder refp refn tp tm vcm 0 cendel_ladder
+
+* inputs from a bridge at mid-scale, cut off by cal_short
+vinp_src vinp_s 0 pwl 0 0 $ramp 1.65
+rinp vinp_s vinp 1k
+vinn_src vinn_s 0 pwl 0 0 $ramp 1.65
+rinn vinn_s vinn 1k
+
+* master bias
+xbias ib_ota1 ib_ota2 ib_trim 0 vdda 0 cendel_bias
+
+* Phases stand in for the clock generator with its delays at tt. The delayed phases fall
+* 1.2 ns after the others, and each phase starts about 1 ns after the other has ended.
+vph1_src ph1_s 0 pulse 0 {vdd} $ph1_delay 1n 1n 191.9n $period
+rph1 ph1_s ph1 50
+vph1b_src ph1b_s 0 pulse {vdd} 0 $ph1_delay 1n 1n 191.9n $period
+rph1b ph1b_s ph1b 50
+vph1d_src ph1d_s 0 pulse 0 {vdd} $ph1_delay 1n 1n 193.1n $period
+rph1d ph1d_s ph1d 50
+vph1db_src ph1db_s 0 pulse {vdd} 0 $ph1_delay 1n 1n 193.1n $period
+rph1db ph1db_s ph1db 50
+vph2_src ph2_s 0 pulse 0 {vdd} $ph2_delay 1n 1n 191.8n $period
+rph2 ph2_s ph2 50
+vph2b_src ph2b_s 0 pulse {vdd} 0 $ph2_delay 1n 1n 191.8n $period
+rph2b ph2b_s ph2b 50
+vph2d_src ph2d_s 0 pulse 0 {vdd} $ph2_delay 1n 1n 192.9n $period
+rph2d ph2d_s ph2d 50
+vph2db_src ph2db_s 0 pulse {vdd} 0 $ph2_delay 1n 1n 192.9n $period
+rph2db ph2db_s ph2db 50
+
+* DAC level, trim code, cal_short and int_rst at their 3.3 V levels from the bench
+"
+    set high "{vdd}"
+    set int_rst [lmap record $cycles {lindex $record 1}]
+    set qh [lmap record $cycles {expr {[lindex $record 2] == 1}}]
+    set ql [lmap record $cycles {expr {[lindex $record 2] >= 0}}]
+    append text "vqh_src qh_s 0 pwl [pwl $qh $level_at $high]\nrqh qh_s qh 50\n"
+    append text "vql_src ql_s 0 pwl [pwl $ql $level_at $high]\nrql ql_s ql 50\n"
+    append text "vir_src ir_s 0 pwl [pwl $int_rst $control_at $high]\nrir ir_s ir 50\n"
+    append text "virb_src irb_s 0 pwl [pwl [lmap v $int_rst {expr {!$v}}] $control_at $high]\nrirb irb_s irb 50\n"
+    append text "vcs_src cs_s 0 pwl 0 0 $ramp {vdd}\nrcs cs_s cs 50\nrcsb csb 0 50\n"
+    foreach bit {5 4 3 2 1 0} {
+        set levels [lmap record $cycles {expr {([lindex $record 0] >> $bit) & 1}}]
+        append text "vc${bit}_src c${bit}_s 0 pwl [pwl $levels $control_at $high]\nrc$bit c${bit}_s c$bit 50\n"
+    }
+
+    append text "
+* first and second integrators as in the core
+xint vinp vinn vcm refp refn x1p x1n x2p x2n qh ql cs csb ir irb
++ c5 c4 c3 c2 c1 c0 ib_ota1 ib_ota2 ib_trim
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdda 0 cendel_int
+
+.control
+set num_threads=1
+save v(x1p) v(x1n) v(refp) v(refn)
+tran 1n $stop 0 $step_max uic
+let x1 = v(x1p) - v(x1n)
+let vref = v(refp) - v(refn)
+
+* print rather than echo, which keeps only six digits
+"
+    foreach n [read_cycles $plan] {
+        append text "meas tran read_$n find x1 at=[format %.9g [expr {[edge $n] + $read_at}]]\n"
+        append text "let own_x1_$n = read_$n\nprint own_x1_$n\n"
+    }
+    set first_pair [dict get $plan roles [lindex [dict keys [dict get $plan roles]] 0] pairs]
+    append text "meas tran read_vref avg vref from=[format %.9g [edge $first_pair]] to=[format %.9g [edge [expr {$count - 1}]]]
+let own_vref = read_vref
+print own_vref
+.endc
+.end
+"
+    return $text
+}
+
+# x1 in mV by cycle from lines "own_x1_CYCLE = VOLTS"; each cycle at most once
+proc ownoffset::read_x1 {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*own_x1_(\S*)\s*=\s*(.*)$} $line -> n rest]} continue
+        set fields [regexp -all -inline {\S+} $rest]
+        if {[llength $fields] != 1} { error "garbled x1 line: $line" }
+        set value [lindex $fields 0]
+        if {![string is integer -strict $n] || $n < 0} { error "bad cycle in x1 line: $line" }
+        if {![string is double -strict $value] || $value != $value || abs($value) > 3.0} {
+            error "garbled x1 at cycle $n: $value"
+        }
+        if {[dict exists $found $n]} { error "cycle $n reported twice" }
+        dict set found $n [expr {1e3 * $value}]
+    }
+    return $found
+}
+
+# reference at the pins in mV from the line "own_vref = VOLTS"
+proc ownoffset::read_vref {text} {
+    if {![regexp -line {^\s*own_vref\s*=\s*(\S+)\s*$} $text -> value]} { error "no reference reading" }
+    if {![string is double -strict $value] || $value < 1.0 || $value > 1.4} {
+        error "garbled reference reading: $value"
+    }
+    return [expr {1e3 * $value}]
+}
+
+# x1 at one cycle, which must have been read
+proc ownoffset::x1_at {x1 n} {
+    if {![dict exists $x1 $n]} { error "no x1 reading at cycle $n" }
+    return [dict get $x1 $n]
+}
+
+# Fit the level-0 drift s = g o + own against the amplifier's offset o at two codes.
+# Returns g and the own offset, in either order of the codes.
+proc ownoffset::fit {offset_a drift_a offset_b drift_b} {
+    set spread [expr {$offset_b - $offset_a}]
+    if {abs($spread) < 1.0} {
+        error "offsets at the two codes differ by [format %.3f $spread] mV, too little to fit g"
+    }
+    set g [expr {($drift_b - $drift_a) / $spread}]
+    set own [expr {($offset_b * $drift_a - $offset_a * $drift_b) / $spread}]
+    return [list $g $own]
+}
+
+# g and the three own offsets from the x1 readings, all in mV
+proc ownoffset::evaluate {x1 vref_mv} {
+    variable a1
+    variable window
+    variable pairs
+    set plan [plan]
+    set offsets {}
+    set drifts {}
+    set settling 0.0
+    dict for {code role} [dict get $plan roles] {
+        lassign [dict get $role hold] n1 n2
+        set o1 [x1_at $x1 $n1]
+        set o2 [x1_at $x1 $n2]
+        set settling [expr {max($settling, abs($o2 - $o1))}]
+        dict set offsets $code [expr {($o1 + $o2) / 2.0}]
+        lassign [dict get $role window] from to
+        dict set drifts $code [expr {([x1_at $x1 $to] - [x1_at $x1 $from]) / ($a1 * ($to - $from))}]
+    }
+    lassign [dict keys $offsets] code_a code_b
+    lassign [fit [dict get $offsets $code_a] [dict get $drifts $code_a] \
+                 [dict get $offsets $code_b] [dict get $drifts $code_b]] g own_zero
+
+    # Fit each outer level on its own, from its mean step less the nominal a1 Vref. A ratio
+    # or gain error of the 0.3 V step reads with opposite signs at +1 and -1, which the loop
+    # sees as a DAC gain error; their mean is what the back-to-back pair resolves.
+    set steps [dict create]
+    dict for {code role} [dict get $plan roles] {
+        set start [dict get $role pairs]
+        set plus 0.0
+        set minus 0.0
+        for {set k 0} {$k < 2 * $pairs} {incr k} {
+            set n [expr {$start + $k}]
+            set step [expr {([x1_at $x1 [expr {$n + 1}]] - [x1_at $x1 $n]) / $a1}]
+            if {$k % 2 == 0} {
+                set plus [expr {$plus + $step + $vref_mv}]
+            } else {
+                set minus [expr {$minus + $step - $vref_mv}]
+            }
+        }
+        dict set steps $code [list [expr {$plus / $pairs}] [expr {$minus / $pairs}]]
+    }
+    lassign [dict get $steps $code_a] plus_a minus_a
+    lassign [dict get $steps $code_b] plus_b minus_b
+    set offset_a [dict get $offsets $code_a]
+    set offset_b [dict get $offsets $code_b]
+    lassign [fit $offset_a $plus_a $offset_b $plus_b] g_plus own_plus
+    lassign [fit $offset_a $minus_a $offset_b $minus_b] g_minus own_minus
+    return [dict create offsets $offsets drifts $drifts g $g own_zero $own_zero \
+                own_plus $own_plus own_minus $own_minus g_plus $g_plus g_minus $g_minus \
+                own_pair [expr {($own_plus + $own_minus) / 2.0}] \
+                g_pair [expr {($g_plus + $g_minus) / 2.0}] settling $settling]
+}
