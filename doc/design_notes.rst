@@ -376,3 +376,45 @@ the bench set both margins to 0 as it must. The margins it measured in that conf
 and 91.3 deg, and the other three configurations gave at least 70.4 and 88.2 deg. The miss is in
 the bench's operating point, not in the loop, but it stays listed in signoff/pending until the
 bench finds the hold there. The trim and trst benches have not been run at the crossings yet.
+
+Own offset and the calibration model
+------------------------------------
+
+The trim bench now runs three parts for each sample. First, a clocked first integrator (cendel_int
+with the ladder and the bias, phases from bench sources with the clock generator's tt delays) holds
+int_rst for 30 cycles at code 24 and reads x1, which is the offset beside u there, then runs six
+level-0 cycles and one +1/-1 pair with the inputs shorted, and does the same at code 40 after a
+4-cycle hold. The drift of x1 per cycle, divided by a1, is fitted against the amplifier's offset at
+the two codes, which gives g and the own offset of each level. Second, the 64-code sweep as before.
+Third, rtl/cendel_cal.sv runs in Icarus on benches/cal_loop.sv, the architecture's second-order
+loop with the sweep's offsets times g entering beside u and the three own offsets as errors of the
+first DAC's levels, from reset through cal_done. residual_mv is the amplifier's DC offset at the
+chosen code.
+
+Failures met on the way:
+
+- The first own-offset deck (101 cycles, a 1 ns step cap, Sparse) took 7 minutes at tt. It now runs
+  56 cycles with a 5 ns cap and KLU (the 5 and 10 ns caps agreed within 0.5 uV, KLU and Sparse
+  within 0.2 uV), about 2 minutes 50 seconds. A 22-cycle first hold left x1 settling by 11 uV and
+  moved own_zero by 23 uV, so the first hold stays at 30 cycles. The sweep also got a 5 ns cap,
+  which gave the same 64 offsets to the printed microvolt in half the time.
+- ngspice's echo printed x1 to six digits, about 4 uV referred to the input per step. The deck
+  prints named vectors instead, which gives eleven digits.
+- The outer levels do not share g: their slope against the amplifier's offset was 1.055 against g
+  of 1.062 at tt, so each outer level is fitted at both codes on its own.
+
+On the schematic (``signoff sim`` with the new cell list, five samples at each corner, before the
+cells were drawn), g was 1.052 to 1.064, and residual_mv was at most 0.276, 0.551 and 0.624 mV at
+tt, ss_cold and ff_hot, so residual_offset holds and its 0.5 mV stretch is missed in one sample at
+ss_cold and one at ff_hot. There the last step chose the code on the worse side of zero, with
+total_mv at +0.41 mV where the neighbouring code gives about -0.35 mV, inside the L/2 + 0.25 mV
+bound. g is about 1.06, not the 1.02 that the architecture estimates from Cpt/Cs1.
+
+The own offset exceeds its 0.1 mV budget in several samples: own_zero reached -0.31 mV and the
+pair's mean -0.27 mV at ff_hot. The same seeds show it at every corner, so it comes from mismatch,
+most likely of the switches' charge injection, which was not isolated. Calibration nulls it, so it
+lands in residual_mv. The outer levels read about -2.5 and +2.5 mV each, a 0.2% excess of the
+outer step over a1 Vref, which the loop sees only as a DAC gain error.
+
+A sample takes about four minutes at each corner (2:50 for the own-offset run and 1:00 to 1:25 for
+the sweep).

@@ -71,3 +71,106 @@ A test that does not exist yet is named with the work that brings it.
      - note
      - At most one planted fault is judged on a mod_run row, and one tt mod_run is timed first.
      - The design notes record the time of one tt mod_run.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read and measured as a whole. Each finding is kept below with the repair that
+the circuit or its benches now carry, and the test or run that covers it. Figures are from the
+schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The d_cosim input vector listed the code bits from bit 0, and the Icarus shim takes the first
+       node as the most significant bit, so bypass at code 32 would have loaded code 1.
+     - serious
+     - The vector lists bit 5 first.
+     - mod_tt prints code_read (32 at tt) and mod_run code_at_release (32 in every run). The
+       logic bench's bypass check comes with the logic bench.
+   * - L2
+     - The whole circuit cost about 26 s a clock cycle, so the whole-circuit benches could not
+       finish in CI.
+     - serious
+     - Leaner clock generator, ``xtrtol=7 rshunt=1e12 method=trap``, a 5 ns step cap and KLU, each
+       checked against the slow settings on the same 40 cycles; run lengths cut to T_RST and what
+       the rows need.
+     - The design notes record the time per cycle and CI's time.
+   * - L3
+     - At the start of phase 2, x1 steps the wrong way before it settles.
+     - moderate
+     - Not repaired. Settling still meets its row with margin.
+     - settle prints x1_phase2_high_mv and x1_phase2_low_mv beside t_settle_ns. At ss_cold x1
+       went from -150 mV to +571 mV before settling at -600 mV in 79 ns.
+   * - L4
+     - The CMFB loop had 51 to 53 deg of phase margin.
+     - moderate
+     - 0.1 pF across each averaging resistor and 0.94 pF from cmfb to vdda.
+     - ota_ac's pm_cm_deg, 88.6 deg worst (ff_hot).
+   * - L5
+     - The fold sinks sat at the edge of triode, and one amplifier drew 254 uA at tt.
+     - moderate
+     - The cascode gate comes from a gate-voltage multiplier, and the bias core shares the input
+       pair's density.
+     - ota_dc prints the amplifier's current (215.7 uA at tt), and ota_op prints every device's
+       saturation margin on the schematic (least 122 mV, fold sinks at ff_hot).
+   * - L6
+     - The startup bench's figure was clipped at zero and would pass with no start-up path.
+     - moderate
+     - startup holds both core gates at their off rails with the supply up and times the start
+       from the release.
+     - The fault tests/faults/bias_no_startup.patch deletes the kick device, and bias_startup
+       fails at every corner (20, 20 and 13.3 us against 10 us).
+   * - L7
+     - VCM and the integrators' common modes settled only around cycle 22 while reset released at
+       cycle 24.25, a value chosen by eye.
+     - moderate
+     - T_RST of 36 cycles from settled supplies, from the trst bench at ss_cold (31.9 cycles
+       measured).
+     - mod_run and mod_tt release reset at exactly T_RST at every corner.
+   * - L8
+     - signoff/pending named missing parts only inside reasons.
+     - minor
+     - One row without a colon for each part and make target not built.
+     - signoff/pending.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A reversed trim polarity in the core makes every decision look right while the code runs to
+       the end of its range.
+     - The architecture states that raising the code lowers the offset beside u. mod_run holds
+       every trial code after the run and counts a decision only when the offset at the code in
+       force lay inside the step's bound or the move shifted the offset against its sign.
+     - mod_run's sar_correct. The same reversal was found and fixed in the circuit (design notes,
+       trim current on the wrong side of the first amplifier).
+   * - 2
+     - With no minimum reset time, an early release miscalibrates and still asserts cal_done.
+     - T_RST = 36 cycles, measured at ss_cold by the trst bench.
+     - mod_run releases reset at exactly T_RST.
+   * - 3
+     - The residual offset row left out the modulator's own offset.
+     - The trim bench measures x1's drift per cycle in the clocked first integrator with its inputs
+       shorted, at codes 24 and 40, level 0 alone and the outer levels as a back-to-back pair, and
+       fits g and the three per-level own offsets against the amplifier's offset read in the same
+       run. rtl/cendel_cal.sv then chooses the code in Icarus on a loop model fed by the sample's
+       64 offsets times g, with the own offsets as errors of the DAC levels.
+     - trim prints residual_mv (the row), total_mv, g, own_zero_mv, own_plus_mv, own_minus_mv,
+       cal_code and cal_cycles_loop. The own offset reached 0.31 mV in one sample, over its 0.1 mV
+       budget, and calibration leaves it in residual_mv (design notes).
