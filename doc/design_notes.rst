@@ -403,8 +403,8 @@ Failures met on the way:
 - The outer levels do not share g: their slope against the amplifier's offset was 1.055 against g
   of 1.062 at tt, so each outer level is fitted at both codes on its own.
 
-On the schematic (``signoff sim`` with the new cell list, five samples at each corner, before the
-cells were drawn), g was 1.052 to 1.064, and residual_mv was at most 0.276, 0.551 and 0.624 mV at
+On the schematic (``signoff sim`` with the new cell list, five samples at each corner, on the
+schematics of the cells), g was 1.052 to 1.064, and residual_mv was at most 0.276, 0.551 and 0.624 mV at
 tt, ss_cold and ff_hot, so residual_offset holds and its 0.5 mV stretch is missed in one sample at
 ss_cold and one at ff_hot. There the last step chose the code on the worse side of zero, with
 total_mv at +0.41 mV where the neighbouring code gives about -0.35 mV, inside the L/2 + 0.25 mV
