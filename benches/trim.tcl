@@ -9,7 +9,7 @@ namespace eval trim {
     variable ramp 2e-6
     variable clock_start 2.5e-6
     variable cycles 36
-    variable window 400e-9
+    variable window 500e-9
     variable average 50e-9
     variable early 100e-9
 }
@@ -37,6 +37,8 @@ proc trim::code_source {bit} {
         set next [expr {($code >> $bit) & 1}]
         if {$next == $level} continue
         set t [expr {[window_end $code] - $window}]
+        # The first code follows the largest step, from 32, so it starts 400 ns early.
+        if {$code == 0} { set t [expr {$t - 400e-9}] }
         set from [expr {$level ? "{vddd}" : "0"}]
         set to [expr {$next ? "{vddd}" : "0"}]
         append points "\n+ $t $from [expr {$t + 2e-9}] $to"

@@ -418,3 +418,14 @@ outer step over a1 Vref, which the loop sees only as a DAC gain error.
 
 A sample takes about four minutes at each corner (2:50 for the own-offset run and 1:00 to 1:25 for
 the sweep).
+
+Trim sweep windows on the extracted DAC
+---------------------------------------
+
+With the drawn trim DAC, the first trim run at tt stopped because the offset still moved by 12.1 uV
+in the last 100 ns of the code-0 window, against the bench's 5 uV bound (4.0 uV at code 1, 5.2 uV at
+the code-8 carry, under 1 uV elsewhere). The extracted sources' gate carries 1.2 pF more, so the
+reference loop, which crosses at about 260 kHz, takes longer to recover from a step. The windows are
+now 500 ns, and code 0, which follows the largest step (from code 32), starts 400 ns early. Two
+samples at tt then passed (``signoff sim ... trim --corner tt --samples 2``, extracted amplifier and
+trim DAC), with step_max_mv 0.696, reach_high_mv 20.46 and residual_mv at most 0.190.

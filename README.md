@@ -62,9 +62,18 @@ that everything that failed is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make tt` | the whole circuit at tt: mod_tt (0.3 V DC in bypass at code 32) and mod_run (reset release and two SAR steps) |
-| `make check` | what CI runs: the logic built from source, the measurement tests, and `signoff run` on signoff/cendel.toml |
+| `make corners` | the block benches at the three corners, while you design |
+| `make ota_layout` | draws cendel_ota and cendel_trimdac in Magic (build/layout/) |
+| `make sim_netlists` | extracts both drawn cells and merges their fingers and resistor bars for the whole-circuit runs (build/sim/) |
+| `make trst` | the minimum reset time at ss_cold |
+| `make mc` | the trim bench over 30 mismatch samples at tt, and the spread of its rows |
+| `make crossings` | each block's shortest bench at the four crossing corners of benches/crossings.toml |
+| `make check` | what CI runs: the logic and layouts built from source, the tests, and `signoff run` on every configuration in signoff/ |
 
-`make corners` runs the block benches at the three corners while you design.
+Hold rst_n low for at least T_RST = 36 clock cycles (14.1 us at 2.56 MHz), with both clocks
+running, after VDDA, VDDD and the reference's common mode are within 1% of their final values. The
+trst bench measured 31.9 cycles at ss_cold, the slowest corner (schematic), and the whole-circuit
+benches release reset at exactly T_RST.
 
 ## Layout of the repository
 
@@ -74,6 +83,7 @@ that everything that failed is listed in signoff/pending.
 | cells/top/ | the parents cendel_int (both integrators), cendel_quant and cendel_core |
 | benches/ | ngspice decks and the Tcl command benches; benches/lib holds the whole-circuit deck and the measurements |
 | rtl/ | cendel_cal.sv, the calibration logic |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
-| doc/ | design review and design notes |
-| tests/ | tests of the measurement code |
+| layout/ | the Magic scripts of the drawn cells, their PNG generators, and the netlist reduction |
+| signoff/ | the configurations (cendel, and one for each drawn cell), the copy of the locked limits, and pending |
+| doc/ | design review, design notes, and layout plots |
+| tests/ | tests of the measurement code, the loop model and the netlist reduction; cases/ holds their inputs and faults/ the deliberate test bugs |
