@@ -33,9 +33,9 @@ trst: rtl
 	$(SIGNOFF) sim $(CONFIG) trst --corner ss_cold
 
 # trim rows and the amplifier's offset over 30 mismatch samples at tt
-mc: rtl
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/mc
-	tclsh benches/mc_spread.tcl build/mc/spec/values.csv
+mc: rtl sim_netlists
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/mc; \
+	status=$$?; tclsh benches/mc_spread.tcl build/mc/spec/values.csv && exit $$status
 
 # each block's shortest bench at the crossing corners, outside CI
 CROSSINGS := ss_hv_cold,ff_lv_hot,ss_passive_bcs,ff_passive_wcs

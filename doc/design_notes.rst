@@ -211,7 +211,9 @@ common mode are within 1% (4.95 us into the 5 us ramps), everything had settled 
 T_RST is therefore 36 clock cycles (14.1 us at 2.56 MHz), 13% above the slowest measured corner,
 and the first count starts six cycles after the release (two for the reset synchroniser and four
 settling cycles). mod_run and mod_tt release reset at exactly T_RST. The slower VCM costs no row, so
-it keeps its decoupling.
+it keeps its decoupling. At two crossing corners (``signoff sim benches/crossings.toml trst``,
+schematic) everything settled after 15.9 cycles at ss 3.6 V -40 C and 25.9 cycles at ss 3.0 V
+-40 C with bcs resistors and capacitors, so ss_cold stays the slowest.
 
 KLU in the whole-circuit decks
 ------------------------------
@@ -429,3 +431,134 @@ reference loop, which crosses at about 260 kHz, takes longer to recover from a s
 now 500 ns, and code 0, which follows the largest step (from code 32), starts 400 ns early. Two
 samples at tt then passed (``signoff sim ... trim --corner tt --samples 2``, extracted amplifier and
 trim DAC), with step_max_mv 0.696, reach_high_mv 20.46 and residual_mv at most 0.190.
+
+Whole-circuit speed and CI time
+-------------------------------
+
+Every change of settings or netlist for the whole-circuit runs was checked against the slower one on
+the same 40-cycle tt run (scratch runs of the deck that benches/lib/wholechip.tcl writes, compared
+at every phase end of cycles 1 to 38):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time for 40 cycles
+     - Symbols
+     - Largest x1 or x2 difference
+   * - KLU in place of Sparse (schematic)
+     - 298 s against 366 s
+     - equal
+     - 0.6 uV
+   * - Magic's extraction of both drawn cells, fingers merged
+     - 559 s against 772 s
+     - equal
+     - 0.6 uV
+   * - the same, resistor bars joined without their heads
+     - 488 s
+     - equal
+     - 6.3 uV
+   * - the same, bars joined with their heads (the netlists in use)
+     - 415 s, beside eight other runs
+     - equal
+     - 5.5 uV
+   * - reltol 3e-4 in place of 1e-4 (release at cycle 6.25, reduced netlists)
+     - 234 s against 340 s
+     - equal
+     - 99 uV
+   * - reltol 1e-3 in place of 1e-4 (release at cycle 6.25)
+     - stopped
+     - --
+     - timestep too small at cycle 11
+
+The times are of single scratch runs on a machine shared with other simulations, and vary with
+its load by up to about a third. Sparse and KLU ran side by side, as did the two reduced netlists,
+and reltol 1e-4 and 1e-3; Magic's netlist ran beside the schematic (451 s), and reltol 3e-4 ran
+after the other two, on a quieter machine. The reltol settings are not used: 1e-3 failed once the integrators ran, and 3e-4 came
+within 1 uV of the 0.1 mV bound of the check, which leaves no margin at other corners.
+
+In the clean-clone run of commit 009d210 (``.ci/run``, 04:57 to 06:05, 67 minutes on 8 cores),
+a whole-circuit cycle took 8.0 s at tt, 7.6 to 7.9 s at ss_cold and 8.0 s at ff_hot in mod_run
+(256 cycles in 32.6 to 34.2 minutes, six runs side by side with two trim samples), and 8.1 s at tt
+in mod_tt (232 cycles in 31.2 minutes, mostly alone), about 3.2 times faster than the 26 s of the
+first circuit. The run used about 330 core-minutes of its 536: mod_run 204, trim 63 (15 samples of
+about 4.2 minutes), mod_tt 31, settle 13, the amplifier benches 11, and the two drawn cells'
+configurations with their faults about 6. It is over CI's 60 minutes because signoff starts the
+benches in the order of the rows: mod_run and the 15 trim samples fill the cores first, and mod_tt
+(the supply_current row) starts only after 36 minutes, and then runs alone for 20 minutes. To fit,
+the trim samples or a whole-circuit cycle must get cheaper; the two trim runs of a sample can run
+side by side, and the clock edges, where about 70% of the time points fall (within 5 ns of each
+CLKA edge), are the place to look for fewer points.
+
+Spread over 30 mismatch samples
+-------------------------------
+
+``make mc`` (the trim bench over 30 samples at tt, extracted amplifier and trim DAC, schematic
+otherwise, 06:05 to 06:27 on 8 cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - amplifier offset beside u at code 32 (untrimmed_mv)
+     - -0.48 mV
+     - 3.18 mV
+     - -7.06 mV
+     - 5.80 mV
+   * - residual_mv
+     - 0.143 mV
+     - 0.099 mV
+     - 0.000 mV
+     - 0.401 mV
+   * - step_max_mv
+     - 0.705 mV
+     - 0.027 mV
+     - 0.663 mV
+     - 0.768 mV
+   * - step_min_mv
+     - 0.678 mV
+     - 0.027 mV
+     - 0.630 mV
+     - 0.739 mV
+   * - reach_low_mv
+     - 22.04 mV
+     - 0.88 mV
+     - 20.49 mV
+     - 23.99 mV
+   * - reach_high_mv
+     - 21.33 mV
+     - 0.86 mV
+     - 19.86 mV
+     - 23.28 mV
+   * - lsb_mv
+     - 0.688 mV
+     - 0.028 mV
+     - 0.641 mV
+     - 0.750 mV
+   * - gm1_trim_us
+     - 315.3 uS
+     - 12.0 uS
+     - 291.7 uS
+     - 336.7 uS
+   * - own_zero_mv
+     - 0.002 mV
+     - 0.093 mV
+     - -0.266 mV
+     - 0.170 mV
+   * - g
+     - 1.0630
+     - 0.0004
+     - 1.0623
+     - 1.0638
+
+Sample 25 misses trim_reach_high with 19.86 mV against 20 mV (its gm1 is 336.7 uS, the highest, so
+its LSB is 0.641 mV). The unit current spreads by only 0.5% (sigma), but gm1 spreads by 3.8%, and
+the trim LSB is the unit current over gm1, so the reach has a sigma of 4% around a mean only 6.6%
+above its limit. The five locked samples pass at every corner, but about one sample in fifteen
+would not. The repair, which is not made yet, is to tighten gm1: larger output mirrors in the bias
+and a larger tail device, or taking the trim unit current from a replica of the input pair so that
+it tracks gm1. The miss stays listed in signoff/pending.

@@ -102,25 +102,29 @@ schematic unless a row says otherwise.
      - Leaner clock generator, ``xtrtol=7 rshunt=1e12 method=trap``, a 5 ns step cap and KLU, each
        checked against the slow settings on the same 40 cycles; run lengths cut to T_RST and what
        the rows need.
-     - The design notes record the time per cycle and CI's time.
+     - The design notes record each check, the time per cycle (7.6 to 8.1 s at the three corners
+       in the clean-clone run of commit 009d210, on the extracted amplifier and trim DAC) and CI's
+       time, 67 minutes on 8 cores, which is still over its 60 minutes.
    * - L3
      - At the start of phase 2, x1 steps the wrong way before it settles.
      - moderate
-     - Not repaired. Settling still meets its row with margin.
+     - Not repaired yet. Settling still meets its row with margin.
      - settle prints x1_phase2_high_mv and x1_phase2_low_mv beside t_settle_ns. At ss_cold x1
-       went from -150 mV to +571 mV before settling at -600 mV in 79 ns.
+       went from -150 mV to +568 mV before settling at -610 mV in 78.9 ns (clean-clone run of
+       commit 009d210, extracted amplifier and trim DAC).
    * - L4
      - The CMFB loop had 51 to 53 deg of phase margin.
      - moderate
      - 0.1 pF across each averaging resistor and 0.94 pF from cmfb to vdda.
-     - ota_ac's pm_cm_deg, 88.6 deg worst (ff_hot).
+     - ota_ac's pm_cm_deg, 87.4 deg worst (ff_hot, extracted amplifier).
    * - L5
      - The fold sinks sat at the edge of triode, and one amplifier drew 254 uA at tt.
      - moderate
      - The cascode gate comes from a gate-voltage multiplier, and the bias core shares the input
        pair's density.
-     - ota_dc prints the amplifier's current (215.7 uA at tt), and ota_op prints every device's
-       saturation margin on the schematic (least 122 mV, fold sinks at ff_hot).
+     - ota_dc prints the amplifier's current (215.8 uA at tt), and ota_op prints every device's
+       saturation margin on the schematic (least 122 mV, fold sinks at ff_hot), because device
+       names are lost in the extracted netlist.
    * - L6
      - The startup bench's figure was clipped at zero and would pass with no start-up path.
      - moderate
@@ -134,7 +138,8 @@ schematic unless a row says otherwise.
      - moderate
      - T_RST of 36 cycles from settled supplies, from the trst bench at ss_cold (31.9 cycles
        measured).
-     - mod_run and mod_tt release reset at exactly T_RST at every corner.
+     - mod_run and mod_tt release reset at exactly T_RST at every corner. The trst bench gave
+       15.9 cycles at ss 3.6 V -40 C and 25.9 cycles with bcs passives at ss 3.0 V -40 C.
    * - L8
      - signoff/pending named missing parts only inside reasons.
      - minor
