@@ -562,3 +562,21 @@ above its limit. The five locked samples pass at every corner, but about one sam
 would not. The repair, which is not made yet, is to tighten gm1: larger output mirrors in the bias
 and a larger tail device, or taking the trim unit current from a replica of the input pair so that
 it tracks gm1. The miss stays listed in signoff/pending.
+
+Wrong-way step of x1 in phase 2
+-------------------------------
+
+settle prints the peak of x1 in phase 2. In the clean-clone run of 009d210 at ss_cold, x1 went from
+-150 mV to +568 mV before it settled at -610 mV, in 78.9 ns. A scratch copy of that settle deck
+(ss_cold, 1.75 V input common mode, extracted amplifier and trim DAC) printed the nodes around the
+start of phase 2. ph2 and ph2d rise together, about 4 to 6 ns after the CLKA edge, and Cs1's
+bottom plates move 1.56 V differentially within about 2 ns. The amplifier's inputs (g1p - g1n) then
+jump to -0.84 V, and x1 follows them through Ci1 to +0.57 V, because the output has no load to hold
+it and the second stage cannot take the charge that fast. The first stage's outputs move by 0.39 V,
+so the pair is slewing. The inputs recover to -0.31 V after 20 ns and to -0.05 V after 40 ns.
+
+The path is therefore the charge of the bottom-plate step through Cs1 into the virtual ground, not
+the Miller capacitor's feedforward. The repairs to try are a slower bottom-plate edge (the DAC's
+switches close on ph2d with sub-nanosecond edges), a load capacitance on the first integrator's
+outputs, or more second-stage current. None is made yet, because settling meets its row with
+margin and each would have to be rechecked on every row.
