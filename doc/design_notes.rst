@@ -465,7 +465,15 @@ at every phase end of cycles 1 to 38):
    * - reltol 3e-4 in place of 1e-4 (release at cycle 6.25, reduced netlists)
      - 234 s against 340 s
      - equal
-     - 99 uV
+     - x1 9 uV, x2 99 uV
+   * - the same at ss_cold
+     - 216 s against 303 s
+     - equal
+     - x1 24 uV, x2 207 uV
+   * - the same at ff_hot
+     - 225 s against 317 s
+     - equal
+     - x1 12 uV, x2 90 uV
    * - reltol 1e-3 in place of 1e-4 (release at cycle 6.25)
      - stopped
      - --
@@ -473,9 +481,12 @@ at every phase end of cycles 1 to 38):
 
 The times are of single scratch runs on a machine shared with other simulations, and vary with
 its load by up to about a third. Sparse and KLU ran side by side, as did the two reduced netlists,
-and reltol 1e-4 and 1e-3; Magic's netlist ran beside the schematic (451 s), and reltol 3e-4 ran
-after the other two, on a quieter machine. The reltol settings are not used: 1e-3 failed once the integrators ran, and 3e-4 came
-within 1 uV of the 0.1 mV bound of the check, which leaves no margin at other corners.
+and reltol 1e-4 and 1e-3; Magic's netlist ran beside the schematic (451 s), the tt run at reltol
+3e-4 ran after the other two, on a quieter machine, and the four ss_cold and ff_hot runs ran side by
+side. reltol 1e-3 is not usable: it failed once the integrators ran. reltol 3e-4 kept the symbols
+and x1 within 24 uV at all three corners, which meets the check (x1 within 0.1 mV), while the
+second integrator's x2, whose errors the loop shapes away, moved by up to 0.21 mV. It cuts a cycle
+by about 30%, but it is not used yet, because a whole sign-off run with it has not been made.
 
 In the clean-clone run of commit 009d210 (``.ci/run``, 04:57 to 06:05, 67 minutes on 8 cores),
 a whole-circuit cycle took 8.0 s at tt, 7.6 to 7.9 s at ss_cold and 8.0 s at ff_hot in mod_run
