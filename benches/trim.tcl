@@ -78,13 +78,7 @@ rddd vddd_s vddd 0.5
 vmeter_trim vdda vdda_trim 0
 
 * reference through its pins, decoupled off chip
-vrefp_src refp_s 0 pwl 0 0 $ramp 2.25
-rrefp refp_s refp_b 10
-lrefp refp_b refp 5n
-vrefn_src refn_s 0 pwl 0 0 $ramp 1.05
-rrefn refn_s refn_b 10
-lrefn refn_b refn 5n
-cref refp_b refn_b 100n
+[ngspice::board_reference $ramp]
 
 * common mode, decoupled as on chip
 vvcm_src vcm_s 0 pwl 0 0 $ramp 1.65

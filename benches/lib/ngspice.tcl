@@ -25,3 +25,15 @@ proc ngspice::run {deck_text} {
     }
     return $log
 }
+
+# the reference as a board drives it: each pin through 10 ohm and 5 nH, 100 nF across the pins
+# off chip, both ramping from zero over the given time
+proc ngspice::board_reference {ramp} {
+    return "vrefp_src refp_s 0 pwl 0 0 $ramp 2.25
+rrefp refp_s refp_b 10
+lrefp refp_b refp 5n
+vrefn_src refn_s 0 pwl 0 0 $ramp 1.05
+rrefn refn_s refn_b 10
+lrefn refn_b refn 5n
+cref refp_b refn_b 100n"
+}

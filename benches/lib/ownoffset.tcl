@@ -1,4 +1,5 @@
 # cendel own offset of the first integrator
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval ownoffset {
     variable period 390.625e-9
@@ -113,13 +114,7 @@ vdda_src vdda_s 0 pwl 0 0 $ramp {vdd}
 rdda vdda_s vdda 0.5
 
 * reference through its pins, decoupled off chip, and the ladder for VCM
-vrefp_src refp_s 0 pwl 0 0 $ramp 2.25
-rrefp refp_s refp_b 10
-lrefp refp_b refp 5n
-vrefn_src refn_s 0 pwl 0 0 $ramp 1.05
-rrefn refn_s refn_b 10
-lrefn refn_b refn 5n
-cref refp_b refn_b 100n
+[ngspice::board_reference $ramp]
 xladder refp refn tp tm vcm 0 cendel_ladder
 
 * inputs from a bridge at mid-scale, cut off by cal_short

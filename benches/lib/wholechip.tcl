@@ -76,13 +76,7 @@ vddd_src vddd_s 0 pwl 0 0 5u {vddd}
 rddd vddd_s vddd 0.5
 
 * reference through its pins, decoupled off chip
-vrefp_src refp_s 0 pwl 0 0 5u 2.25
-rrefp refp_s refp_b 10
-lrefp refp_b refp 5n
-vrefn_src refn_s 0 pwl 0 0 5u 1.05
-rrefn refn_s refn_b 10
-lrefn refn_b refn 5n
-cref refp_b refn_b 100n
+[ngspice::board_reference 5u]
 
 * bridge output at the input
 vinp_src vinp_s 0 pwl 0 0 5u $vinp
