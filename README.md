@@ -93,7 +93,7 @@ benches release reset at exactly T_RST.
 | cells/top/ | the parents cendel_int (both integrators), cendel_quant and cendel_core |
 | benches/ | ngspice decks and the Tcl command benches; benches/lib holds the whole-circuit deck and the measurements |
 | rtl/ | cendel_cal.sv, the calibration logic |
-| layout/ | the Magic scripts of the drawn cells, their PNG generators, and the netlist reduction |
+| layout/ | the Magic scripts of the drawn cells, the PNG generator (layout_png.py CELL WIDTH), and the netlist reduction |
 | signoff/ | the configurations (cendel, and one for each drawn cell), the copy of the locked limits, and pending |
 | doc/ | design review, design notes, and layout plots |
 | tests/ | tests of the measurement code, the loop model and the netlist reduction; cases/ holds their inputs and faults/ the deliberate test bugs |
