@@ -43,7 +43,7 @@ proc reduce::head_resistance {library} {
 }
 
 # reduce the text of one extracted subcircuit; returns the new text
-proc reduce::netlist {text rzspec {join_bars 1}} {
+proc reduce::netlist {text rzspec} {
     set header {}
     set footer {}
     set mos {}
@@ -137,7 +137,7 @@ proc reduce::netlist {text rzspec {join_bars 1}} {
     foreach bar $bars { dict set bar_by_name [lindex $bar 0] $bar }
     set inner [dict create]
     dict for {net names} $ends_of {
-        if {$join_bars && [llength $names] == 2 && ![dict exists $used $net]} {
+        if {[llength $names] == 2 && ![dict exists $used $net]} {
             lassign $names one two
             lassign [dict get $bar_by_name $one] - - - body1 p1
             lassign [dict get $bar_by_name $two] - - - body2 p2
