@@ -12,7 +12,20 @@ xcaln vcm un cs csb vdda vssa cendel_sw
 * first integrator, Cs1 = 1 pF shared by input and DAC
 xsb1p up b1p ph1d ph1db vdda vssa cendel_sw
 xsb1n un b1n ph1d ph1db vdda vssa cendel_sw
-xdac1 b1p b1n refp refn vcm qh ql vssa ph2d ph2db vdda vssa cendel_dac
+xdac1 d1p d1n refp refn vcm qh ql vssa ph2d ph2db vdda vssa cendel_dac
+
+* soften the DAC step into Cs1
+* Feed the DAC through a resistor and bypass it some 15 to 25 ns later. A bare DAC edge kicked the
+* virtual ground, and x1 followed it through Ci1 the wrong way by more than its whole step.
+xrd1p d1p b1p vssa rppd w=1u l=40u b=0 ; 10 kohm, a time constant of about 13 ns with Cs1 and its plate load
+xrd1n d1n b1n vssa rppd w=1u l=40u b=0 ; twin of xrd1p
+xbp1p d1p b1p ph2ramp ph2rampb vdda vssa cendel_sw
+xbp1n d1n b1n ph2ramp ph2rampb vdda vssa cendel_sw
+xrramp ph2d ph2ramp vssa rppd w=0.5u l=96u b=0 ; 49 kohm, about 13 ns with xcramp and the bypass gates
+xrrampb ph2db ph2rampb vssa rppd w=0.5u l=96u b=0 ; twin for the PMOS gates
+xcramp ph2ramp vssa cap_cmim w=11.5u l=11.5u ; 0.2 pF, sets the delay with xrramp
+xcrampb ph2rampb vssa cap_cmim w=11.5u l=11.5u ; twin of xcramp
+
 xcs1p t1p b1p cap_cmim w=25.82u l=25.82u
 xcs1n t1n b1n cap_cmim w=25.82u l=25.82u
 xst1p t1p vcm ph1 ph1b vdda vssa cendel_sw
@@ -62,4 +75,8 @@ xw9 g2p vssa cparasitic c=5f
 xw10 g2n vssa cparasitic c=5f
 xw11 x2p vssa cparasitic c=20f
 xw12 x2n vssa cparasitic c=20f
+xw13 d1p vssa cparasitic c=5f
+xw14 d1n vssa cparasitic c=5f
+xw15 ph2ramp vssa cparasitic c=5f
+xw16 ph2rampb vssa cparasitic c=5f
 .ends cendel_int
