@@ -66,8 +66,9 @@ proc wholechip::deck {title root vin bypass code force_lines stop_time probes} {
 * The XSPICE bridges cut trtol to 1, which triples the time points; xtrtol puts it back, and
 * the 1 Tohm shunts keep the comparators' floating nodes from stalling the step control. These
 * settings, trap and the 5 ns step cap matched the slow settings on 40 cycles within 5 uV of x1,
-* and KLU matched Sparse within 1 uV while taking 18% less time.
-.option xtrtol=7 rshunt=1e12 method=trap klu
+* and KLU matched Sparse within 1 uV while taking 18% less time. reltol 3e-4 kept x1 within 24 uV
+* of 1e-4 at tt, ss_cold and ff_hot over 40 cycles and takes 30% less time; 1e-3 stalls.
+.option xtrtol=7 rshunt=1e12 method=trap klu reltol=3e-4
 
 * supplies ramp from zero
 vdda_src vdda_s 0 pwl 0 0 5u {vdd}
@@ -89,6 +90,12 @@ vclka_src clka_s 0 pulse 0 {vdd} $clock_start 2n 2n $high $period
 rclka clka_s clka 50
 vclkd_src clkd_s 0 pulse 0 {vddd} $clock_start 2n 2n $high $period
 rclkd clkd_s clkd 50
+
+* pad and ESD load of each clock pin
+* Keep these: a bare pin is a 50 ohm node with a few fF, where the step control stalled at a
+* falling clock edge (reltol 3e-4, once in 200 to 1000 cycles).
+cpin_clka clka 0 1p
+cpin_clkd clkd 0 1p
 vrst_src rst_s 0 pwl 0 0 $release 0 [expr {$release + 2e-9}] {vddd}
 rrst rst_s rst 50
 vbyp_src byp_s 0 [expr {$bypass ? "{vddd}" : "0"}]
