@@ -57,7 +57,7 @@ ss_cold and 15.59 uA at ff_hot and drew 70.4 uA at ff_hot against its 60 uA budg
 now one finger of the pair (10 um by 0.6 um at 4.2 uA), R_B is 2 um by 196 um, and the outputs
 mirror 2.4 times. ib_ota1 is 10.09 uA at tt, 7.20 uA at ss_cold and 14.91 uA at ff_hot, the bias
 draws 34.3, 24.7 and 50.2 uA, and gm1 per input device is 312.4, 281.3 and 341.4 uS (ota_dc and
-startup, schematic).
+startup, schematic). The core was later made larger for matching (see Trim LSB spread).
 
 Amplifier fold nodes and cascodes
 ---------------------------------
@@ -117,12 +117,38 @@ left cmfb 5.7 mV below its hold value, because gmin stepping fights the fixture.
 Trim LSB spread
 ---------------
 
-The unit current of the trim DAC varies by under 1% between seeds, but the trim LSB follows gm1,
-whose spread over seeds (sigma 4 to 5%) comes from the small output mirrors of cendel_bias. With
-the corner drift of gm1 R_B (about +4% at ss_cold and -2.5% at ff_hot against tt), the trim rows
-hold with little margin: over five seeds the largest step was 0.791 mV at ss_cold and the least
-high-side reach 20.34 mV at ff_hot (trim, schematic, before the bias was resized). The fix is larger
-mirrors in the bias and the amplifier's tail.
+The trim LSB is the unit current over gm1. Over 30 seeds at tt the unit current spread by 0.5%
+(sigma), but gm1 by 3.6%, because the master bias's mismatch passed straight into the amplifier's
+tail current. A scratch static deck that reads gm1 the way the trim bench does (phase 2 held, input
+and cmfb servoed, codes 0 and 63, seeds 1 to 30) gave 315.1 uS with 3.6% sigma against 315.3 uS and
+3.8% in make mc, and 290.1 against 291.7 uS in sample 15. It split the spread by switching the kit's
+mismatch off group by group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch only in
+     - gm1 sigma
+   * - bias core NMOS mirror (5 um by 2 um)
+     - 2.83%
+   * - bias core PMOS (one finger of the pair)
+     - 1.72%
+   * - bias output mirror of ib_ota1
+     - 0.94%
+   * - amplifier's own tail mirror
+     - 0.93%
+   * - input pair
+     - 0.11%
+   * - R_B
+     - 0.07%
+
+The core and output mirror NMOS are now 8 um long with 32 times the area, and the core runs two
+fingers of the pair (8.4 uA a branch) with R_B halved (4 um by 180.5 um), which keeps the pair's
+current density and so the tracking of gm1 and 1/R_B. On the same 30 seeds gm1 then spread by 1.7%
+and the LSB by 1.8%, against 3.6% and 3.7% before, and the least reach_high rose from 20.07 to
+20.70 mV. Without mismatch, gm1 and the LSB moved by under 0.5% at tt, ss_cold and ff_hot. The bias
+draws 43.0 uA at tt and 63.4 uA at ff_hot, and starts in 0.39 us at tt and 0.44 us at ss_cold
+(startup, schematic). The amplifier's tail mirror, now the largest share, is left as drawn.
 
 Code bits reversed at the logic interface
 -----------------------------------------
@@ -356,6 +382,16 @@ schematics of commit 116a920, before the amplifier and the trim DAC were drawn:
      - 0 (hold missed, see below)
      - 89.0
      - 92.7
+   * - ota_ac pm_dm_deg, hold repaired, extracted amplifier
+     - 77.3
+     - 69.0
+     - 69.9
+     - 75.3
+   * - ota_ac pm_cm_deg, hold repaired, extracted amplifier
+     - 92.7
+     - 86.9
+     - 87.8
+     - 91.6
    * - settle t_settle_ns
      - 79.0
      - 52.5
@@ -375,9 +411,44 @@ schematics of commit 116a920, before the amplifier and the trim DAC were drawn:
 At ff_lv_hot, ota_ac's bisection of the cmfb hold in the fourth configuration (inputs on the
 outputs, phase 1 held) ended 17 mV from the settled cmfb with the output common mode 1.3 V off, so
 the bench set both margins to 0 as it must. The margins it measured in that configuration were 76.7
-and 91.3 deg, and the other three configurations gave at least 70.4 and 88.2 deg. The miss is in
-the bench's operating point, not in the loop, but it stays listed in signoff/pending until the
-bench finds the hold there. The trim and trst benches have not been run at the crossings yet.
+and 91.3 deg, and the other three configurations gave at least 70.4 and 88.2 deg.
+
+The cause was a second solution of the static operating point. In reset with phase 1 held, a
+sweep of the held cmfb in 1 mV steps on the extracted amplifier gave the true curve from -3 to
++5 mV around the settled value (95 mV of output common mode per mV), then outputs near 2.95 V with
+the input pair off from +6 to +17 mV, and 0.37 V above. The bisection's first step, at +25 mV, read
+2.95 V and followed that solution to a false crossing, so the margins once recorded there were
+taken at a wrong operating point. The bench now bisects within 2 mV of the settled cmfb, reads both
+ends first and requires them to bracket the settled output common mode, and counts a failed
+operating point or a reading outside the bracket's own as a miss, which still sets both margins to
+0. A scratch copy with the old 50 mV bracket reported the miss and printed 0 for both. The rows
+above marked "hold repaired" come from ``signoff sim benches/crossings.toml ota_ac`` at the four
+crossings with the repaired bench, which found every hold within 0.05 mV. At the locked corners the
+repaired bench gave 73.5 and 90.0 deg at tt, 75.3 and 91.9 deg at ss_cold and 69.9 and 87.4 deg at
+ff_hot (``signoff sim signoff/cendel.toml ota_ac``, extracted amplifier). In a scratch clocked
+transient at ff_lv_hot, both outputs kicked to 3.65 V for 100 ns came back to 1.69 V within ten
+cycles, so the clocked circuit did not hold the second solution.
+
+The trim bench ran at the four crossings with five samples each (``signoff sim
+benches/crossings.toml trim``, extracted amplifier and trim DAC, with the bias as it was before its
+mirrors were enlarged). trim_reach_high missed in three of the 20 samples: 19.48 and 19.77 mV at
+ss_hv_cold (samples 2 and 3) and 19.97 mV at ff_passive_wcs (sample 2). Every other trim figure
+held: step_max_mv at most 0.767, step_min_mv at least 0.616, reach_low_mv at least 20.12 and
+residual_mv at most 0.328. The LSB follows the resistor corner. From ss_hv_cold to ss_passive_bcs,
+at the same seeds and temperature, the unit current rose 1.22 times (the ratio of the two sheet
+resistances) but gm1 only 1.11 to 1.12 times, so gm1 R_B moves by about 9% between the wcs and bcs
+resistor corners, against the 3% that the LSB budget allows. The pair and the core sit in moderate
+inversion, where gm1 follows 1/R_B only to about the 0.55 power. The repair is to take the unit
+current from a replica of the input pair, so that the LSB tracks gm1 whatever the resistors do. It
+is not made yet, and the case stays listed in signoff/pending as crossing_trim.
+
+At ss_hv_cold, sample 1 stopped at the trim bench's own settling check: the code-0 window moved
+5.30 uV in its last 100 ns against the bench's 5 uV bound, and all five samples there moved 4.4 to
+5.3 uV, against at most 2.8 uV at the other crossings. It is the slow recovery of the trim DAC's
+reference loop after the step from code 32 to code 0. The figures that the bench's formulas give
+from that sample's log all pass (reach_high 20.19 mV), but no residual was computed. The trst
+bench ran at two of the crossings (see Minimum reset time), on the schematic, and not at ff_lv_hot
+or ff_passive_wcs.
 
 Own offset and the calibration model
 ------------------------------------
@@ -486,7 +557,7 @@ and reltol 1e-4 and 1e-3; Magic's netlist ran beside the schematic (451 s), the 
 side. reltol 1e-3 is not usable: it failed once the integrators ran. reltol 3e-4 kept the symbols
 and x1 within 24 uV at all three corners, which meets the check (x1 within 0.1 mV), while the
 second integrator's x2, whose errors the loop shapes away, moved by up to 0.21 mV. It cuts a cycle
-by about 30%, but it is not used yet, because a whole sign-off run with it has not been made.
+by about 30%.
 
 In the clean-clone run of commit 009d210 (``.ci/run``, 04:57 to 06:05, 67 minutes on 8 cores),
 a whole-circuit cycle took 8.0 s at tt, 7.6 to 7.9 s at ss_cold and 8.0 s at ff_hot in mod_run
@@ -500,6 +571,22 @@ benches in the order of the rows: mod_run and the 15 trim samples fill the cores
 the trim samples or a whole-circuit cycle must get cheaper; the two trim runs of a sample can run
 side by side, and the clock edges, where about 70% of the time points fall (within 5 ns of each
 CLKA edge), are the place to look for fewer points.
+
+reltol 3e-4 then went into a tt mod_run (``signoff sim signoff/cendel.toml mod_run --corner tt``,
+extracted amplifier and trim DAC). Sample 2 ran its 256 cycles in 21.4 minutes (5.0 s a cycle) with
+sar_correct 2, but sample 1 stopped at cycle 197 with 'timestep too small'. The nodes that moved in
+the last steps before the stop were the clock generator's input inverter and the clka pin, in the
+middle of a falling CLKA edge. The clock generator with the quantizer alone (x2 swept slowly through
+a threshold, same options) reproduces it in about 4 minutes: it stopped at cycle 222 ('trouble with
+node clka'), at cycle 104 with 0.2 pF on clka, and at cycle 48 with method=gear. The pin was a 50
+ohm node loaded only by a few fF of gate, so its time constant was under a picosecond. With 1 pF
+or 2 pF on the pin, which a pad and its ESD devices present anyway, the same reproducer ran 1024
+cycles in 889 and 929 s, against 88 s for the first 100 cycles without it, so the load costs no
+time. The whole-circuit decks now run at reltol 3e-4 with 1 pF on each clock pin. The tt mod_run
+then gave sar_correct 2 and sar_cycles 194.41 in both samples, in 23.2 and 24.1 minutes beside
+three trim samples and other runs (5.5 s a cycle), with the resized bias (Trim LSB spread) and
+the softened DAC step (Wrong-way step of x1 in phase 2) in. The benches' time-outs are now 40 minutes for mod_run and mod_tt and
+10 for a trim sample, about twice their measured times under load.
 
 Spread over 30 mismatch samples
 -------------------------------
@@ -587,7 +674,21 @@ it and the second stage cannot take the charge that fast. The first stage's outp
 so the pair is slewing. The inputs recover to -0.31 V after 20 ns and to -0.05 V after 40 ns.
 
 The path is therefore the charge of the bottom-plate step through Cs1 into the virtual ground, not
-the Miller capacitor's feedforward. The repairs to try are a slower bottom-plate edge (the DAC's
-switches close on ph2d with sub-nanosecond edges), a load capacitance on the first integrator's
-outputs, or more second-stage current. None is made yet, because settling meets its row with
-margin and each would have to be rechecked on every row.
+the Miller capacitor's feedforward. Two first tries failed in a shortened scratch settle deck
+(ss_cold, 1.75 V input common mode, schematic). Slower gates on the DAC's switches alone left the
+plates moving 1.5 V in about 6 ns after a dead time, because a switch conducts over only a narrow
+range of gate voltage (63% of the step), and the slower turn-off pushed the DAC's opening past the
+rise of ph1d. A series resistor alone cut the step to 43% (5 kohm) or 27% (10 kohm), but its RC
+tail stretched settling to 92 and 125 ns.
+
+The first DAC now feeds Cs1 through 10 kohm (rppd) in each side, which spreads the plate step over
+about 13 ns, and a transmission gate bypasses each resistor 15 to 25 ns later, its gates following
+ph2d and ph2db through 49 kohm and 0.2 pF, so that the final settling sees only the switch. With the
+settle bench (schematic, both input common modes), the wrong-way step fell from 721 to 193 mV at
+ss_cold, 720 to 186 mV at tt and 691 to 185 mV at ff_hot, and t_settle_ns went from 83.0 to 71.7 ns
+at ss_cold, 53.6 to 67.4 ns at tt and 47.6 to 54.4 ns at ff_hot, where the bypass leaves an
+overshoot of 4 to 19 mV in the right direction. The baselines are the same decks with the
+previous integrator and the resized bias. With the repair in, mod_tt at tt (schematic) read back
+code 32 with dc_error_mv 0.26. The DAC's switches open only 0.7 to 0.8 ns before ph1d rises at
+the end of phase 2 (scratch deck, three corners), a thin margin of the clock generator that this
+repair does not change.

@@ -108,9 +108,9 @@ schematic unless a row says otherwise.
    * - L3
      - At the start of phase 2, x1 steps the wrong way before it settles.
      - moderate
-     - Not repaired yet. The cause is the bottom-plate step's charge through Cs1, which moves the
-       amplifier's inputs by 0.84 V differentially (design notes). Settling still meets its row with
-       margin.
+     - Repaired. The bottom-plate step's charge through Cs1 moved the amplifier's inputs by 0.84 V
+       differentially. The first DAC now feeds Cs1 through 10 kohm, bypassed 15 to 25 ns later
+       (design notes).
      - settle prints x1_phase2_high_mv and x1_phase2_low_mv beside t_settle_ns. At ss_cold x1
        went from -150 mV to +568 mV before settling at -610 mV in 78.9 ns (clean-clone run of
        commit 009d210, extracted amplifier and trim DAC).
