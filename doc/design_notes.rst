@@ -440,13 +440,19 @@ resistances) but gm1 only 1.11 to 1.12 times, so gm1 R_B moves by about 9% betwe
 resistor corners, against the 3% that the LSB budget allows. The pair and the core sit in moderate
 inversion, where gm1 follows 1/R_B only to about the 0.55 power. The repair is to take the unit
 current from a replica of the input pair, so that the LSB tracks gm1 whatever the resistors do. It
-is not made yet, and the case stays listed in signoff/pending as crossing_trim.
+is not made yet, and the case stays listed in signoff/pending as crossing_trim. After the bias was
+resized (Trim LSB spread), the two wcs crossings ran again (``signoff sim benches/crossings.toml
+trim --corner ss_hv_cold,ff_passive_wcs``, five samples each, new mismatch draws because the bias
+has other devices). ff_passive_wcs then held every trim row (reach_high_mv at least 20.52), but
+ss_hv_cold gave reach_high_mv of 19.04, 20.18, 19.89 and 20.53 and reach_low_mv down to 19.67 in
+samples 2 to 5, so the smaller seed spread does not cover the resistor corner there.
 
 At ss_hv_cold, sample 1 stopped at the trim bench's own settling check: the code-0 window moved
 5.30 uV in its last 100 ns against the bench's 5 uV bound, and all five samples there moved 4.4 to
 5.3 uV, against at most 2.8 uV at the other crossings. It is the slow recovery of the trim DAC's
 reference loop after the step from code 32 to code 0. The figures that the bench's formulas give
-from that sample's log all pass (reach_high 20.19 mV), but no residual was computed. The trst
+from that sample's log all pass (reach_high 20.19 mV), but no residual was computed. Sample 1 stopped
+at the same check in the rerun with the resized bias. The trst
 bench ran at two of the crossings (see Minimum reset time), on the schematic, and not at ff_lv_hot
 or ff_passive_wcs.
 
@@ -659,7 +665,53 @@ the trim LSB is the unit current over gm1, so the reach has a sigma of 4% around
 above its limit. The five locked samples pass at every corner, but about one sample in fifteen
 would not. The repair, which is not made yet, is to tighten gm1: larger output mirrors in the bias
 and a larger tail device, or taking the trim unit current from a replica of the input pair so that
-it tracks gm1. The miss stays listed in signoff/pending.
+it tracks gm1.
+
+After the bias was resized (Trim LSB spread), the same 30 samples ran again with the softened DAC
+step in the integrator (``signoff sim signoff/cendel.toml trim --corner tt --samples 30 -j 3 --out
+build/mc``, the command of make mc with three lanes, 09:33 to 10:13, beside other runs; spread from
+benches/mc_spread.tcl). Every sample met every trim row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - residual_mv
+     - 0.191 mV
+     - 0.148 mV
+     - 0.004 mV
+     - 0.448 mV
+   * - untrimmed_mv
+     - -0.48 mV
+     - 3.18 mV
+     - -7.05 mV
+     - 5.83 mV
+   * - step_min_mv
+     - 0.682 mV
+     - 0.012 mV
+     - 0.662 mV
+     - 0.707 mV
+   * - step_max_mv
+     - 0.709 mV
+     - 0.012 mV
+     - 0.690 mV
+     - 0.733 mV
+   * - reach_low_mv
+     - 22.16 mV
+     - 0.38 mV
+     - 21.53 mV
+     - 22.95 mV
+   * - reach_high_mv
+     - 21.44 mV
+     - 0.36 mV
+     - 20.80 mV
+     - 22.27 mV
+
+The reach now has a sigma of 1.7% around a mean 7.2% above its limit.
 
 Wrong-way step of x1 in phase 2
 -------------------------------
