@@ -143,7 +143,20 @@ wrdata out.txt [join $probes { }]
 
 # run ngspice on a deck in the current folder; any failure, or no out.txt, is an error
 proc wholechip::run {deck_text} {
-    ngspice::run $deck_text
+    # Repeat a run whose step control stalls at reltol 3e-4 (about once in 1500 cycles, at a
+    # clock edge) at the reference reltol 1e-4; any other failure stops the bench.
+    if {[catch {ngspice::run $deck_text} message]} {
+        set f [open run.log]
+        set log [read $f]
+        close $f
+        if {![regexp {Timestep too small} $log] || ![regexp {reltol=3e-4} $deck_text]} {
+            error $message
+        }
+        file rename -force run.log run_stalled.log
+        puts "step control stalled at reltol 3e-4 ([string trim [lindex [regexp -inline -line {^.*Timestep too small.*$} $log] 0]]), repeating at reltol 1e-4"
+        regsub {reltol=3e-4} $deck_text {reltol=1e-4} deck_text
+        ngspice::run $deck_text
+    }
     if {![file exists out.txt]} { error "ngspice wrote no out.txt" }
 }
 
