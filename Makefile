@@ -74,7 +74,6 @@ test:
 	tclsh tests/test_ownoffset.tcl
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_ngspice.tcl
-	tclsh tests/test_wholechip_run.tcl
 
 # what CI runs
 check: rtl ota_layout sim_netlists test

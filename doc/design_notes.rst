@@ -594,6 +594,20 @@ three trim samples and other runs (5.5 s a cycle), with the resized bias (Trim L
 the softened DAC step (Wrong-way step of x1 in phase 2) in. The benches' time-outs are now 40 minutes for mod_run and mod_tt and
 10 for a trim sample, about twice their measured times under load.
 
+The clean-clone ``.ci/run`` of commit 924d155 with these settings took 38 minutes (10:15 to 10:53
+on 8 cores) and met every transistor row, but mod_run at ff_hot, sample 1, stopped with 'timestep
+too small' at cycle 3.5, again in a falling CLKA edge with 1 pF on the pin. Its deck stops at the
+same point every time (1.5 minutes), and every small change of it ran past: reltol 2e-4, Sparse in
+place of KLU, xtrtol 3, 5 pF on the pin, or chgtol 1e-15. The stall therefore depends on where the
+time points happen to fall, and no setting that was tried removes it for certain. Over the runs at
+reltol 3e-4 so far it came twice in about 2700 cycles. A repeat of a stalled run at reltol 1e-4
+inside the bench was tried in the clean-clone run of commit 0e587d3 (44 minutes, 11:59 to 12:44):
+the repeat of mod_run ff_hot sample 1 finished with sar_correct 2, but signoff voids a run whose
+bench met an ngspice error, as it must, so sar_first_two and sar_cycles failed there. The repeat is
+removed, and the whole-circuit decks are back at reltol 1e-4 with the pin load kept, which is the
+setting of the 67-minute CI run. CI's 60 minutes therefore still need a stall-free faster setting
+or fewer time points at the clock edges. No CI run has been made of this last state.
+
 Spread over 30 mismatch samples
 -------------------------------
 
@@ -743,4 +757,6 @@ overshoot of 4 to 19 mV in the right direction. The baselines are the same decks
 previous integrator and the resized bias. With the repair in, mod_tt at tt (schematic) read back
 code 32 with dc_error_mv 0.26. The DAC's switches open only 0.7 to 0.8 ns before ph1d rises at
 the end of phase 2 (scratch deck, three corners), a thin margin of the clock generator that this
-repair does not change.
+repair does not change. In the clean-clone run of commit 0e587d3, on the extracted amplifier and
+trim DAC at ss_cold, x1 went from -150 mV to +48 mV before settling at -600 mV, and t_settle_ns was
+89.2, slower than the 78.9 ns before the repair but inside its 150 ns.

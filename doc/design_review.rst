@@ -113,7 +113,8 @@ schematic unless a row says otherwise.
        (design notes).
      - settle prints x1_phase2_high_mv and x1_phase2_low_mv beside t_settle_ns. At ss_cold x1
        went from -150 mV to +568 mV before settling at -610 mV in 78.9 ns (clean-clone run of
-       commit 009d210, extracted amplifier and trim DAC).
+       commit 009d210), and after the repair from -150 mV to +48 mV before settling at -600 mV in
+       89.2 ns (clean-clone run of commit 0e587d3), both on the extracted amplifier and trim DAC.
    * - L4
      - The CMFB loop had 51 to 53 deg of phase margin.
      - moderate

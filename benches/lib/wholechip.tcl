@@ -66,9 +66,9 @@ proc wholechip::deck {title root vin bypass code force_lines stop_time probes} {
 * The XSPICE bridges cut trtol to 1, which triples the time points; xtrtol puts it back, and
 * the 1 Tohm shunts keep the comparators' floating nodes from stalling the step control. These
 * settings, trap and the 5 ns step cap matched the slow settings on 40 cycles within 5 uV of x1,
-* and KLU matched Sparse within 1 uV while taking 18% less time. reltol 3e-4 kept x1 within 24 uV
-* of 1e-4 at tt, ss_cold and ff_hot over 40 cycles and takes 30% less time; 1e-3 stalls.
-.option xtrtol=7 rshunt=1e12 method=trap klu reltol=3e-4
+* and KLU matched Sparse within 1 uV while taking 18% less time. reltol 3e-4 is 30% faster but
+* stalled at clock edges about once in 1400 cycles.
+.option xtrtol=7 rshunt=1e12 method=trap klu
 
 * supplies ramp from zero
 vdda_src vdda_s 0 pwl 0 0 5u {vdd}
@@ -93,7 +93,7 @@ rclkd clkd_s clkd 50
 
 * pad and ESD load of each clock pin
 * Keep these: a bare pin is a 50 ohm node with a few fF, where the step control stalled at a
-* falling clock edge (reltol 3e-4, once in 200 to 1000 cycles).
+* falling clock edge (reltol 3e-4, within 50 to 220 cycles of a reproducer).
 cpin_clka clka 0 1p
 cpin_clkd clkd 0 1p
 vrst_src rst_s 0 pwl 0 0 $release 0 [expr {$release + 2e-9}] {vddd}
@@ -143,20 +143,7 @@ wrdata out.txt [join $probes { }]
 
 # run ngspice on a deck in the current folder; any failure, or no out.txt, is an error
 proc wholechip::run {deck_text} {
-    # Repeat a run whose step control stalls at reltol 3e-4 (about once in 1500 cycles, at a
-    # clock edge) at the reference reltol 1e-4; any other failure stops the bench.
-    if {[catch {ngspice::run $deck_text} message]} {
-        set f [open run.log]
-        set log [read $f]
-        close $f
-        if {![regexp {Timestep too small} $log] || ![regexp {reltol=3e-4} $deck_text]} {
-            error $message
-        }
-        file rename -force run.log run_stalled.log
-        puts "step control stalled at reltol 3e-4 ([string trim [lindex [regexp -inline -line {^.*Timestep too small.*$} $log] 0]]), repeating at reltol 1e-4"
-        regsub {reltol=3e-4} $deck_text {reltol=1e-4} deck_text
-        ngspice::run $deck_text
-    }
+    ngspice::run $deck_text
     if {![file exists out.txt]} { error "ngspice wrote no out.txt" }
 }
 

@@ -27,8 +27,7 @@ with a separate Cd2 = 0.25 pF DAC branch (c2 = 1, b2 = 1/2), so the noise transf
 
 ## Results
 
-Figures from the sign-off run on a clean clone of commit 009d210 (`.ci/run`, 67 minutes on 8
-cores), the worst over the corners (tt, ss_cold, ff_hot) and mismatch samples that each row covers.
+Figures from the sign-off run on a clean clone of commit 0e587d3 (`.ci/run` on 8 cores, SIGNOFF FAIL only because one mod_run was voided after a simulator stall), the worst over the corners (tt, ss_cold, ff_hot) and mismatch samples that each row covers.
 In that run cendel_ota and cendel_trimdac were simulated from their extracted layouts (Magic's
 extraction with fingers and resistor bars merged), and every other cell from its schematic, so the
 source column says "extracted" for a row whose bench holds only drawn cells and "schematic with
@@ -37,21 +36,21 @@ extracted amplifier and trim DAC" otherwise. The model does not exist yet.
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
 | amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.6 dB | ff_hot | schematic with extracted amplifier |
-| phase margin, differential loop (phase 2, hold, reset) | at least 55 deg | 69.9 deg | ff_hot | schematic with extracted amplifier |
-| phase margin, CMFB loop (phase 2, hold, reset) | at least 55 deg | 87.4 deg | ff_hot | schematic with extracted amplifier |
-| first integrator settling to 0.1% | at most 150 ns | 78.9 ns | ss_cold | schematic with extracted amplifier and trim DAC |
-| trim DAC least step (monotonic) | at least 0 mV | 0.649 mV | tt, sample 2 | schematic with extracted amplifier and trim DAC |
-| trim DAC largest step | at most 0.8 mV | 0.755 mV | ss_cold, sample 5 | schematic with extracted amplifier and trim DAC |
-| trim reach below code 32 | at least 20 mV | 21.13 mV | tt, sample 2 | schematic with extracted amplifier and trim DAC |
-| trim reach above code 32 | at least 20 mV | 20.46 mV | tt, sample 2 | schematic with extracted amplifier and trim DAC |
-| residual offset at the code that calibration chooses | at most 1 mV (stretch 0.5 mV) | 0.281 mV | ss_cold, sample 1 | schematic with extracted amplifier and trim DAC, code chosen on the loop model |
-| amplifier offset beside the input at code 32, before trim | reported | -5.77 to 2.16 mV | 15 samples | schematic with extracted amplifier and trim DAC |
-| trim reference loop phase margin | at least 55 deg | 70.9 deg | ss_cold | schematic with extracted trim DAC |
-| master bias start-up from its held zero-current state | at most 10 us | 0.051 us | tt | schematic |
+| phase margin, differential loop (phase 2, hold, reset) | at least 55 deg | 70.1 deg | ff_hot | schematic with extracted amplifier |
+| phase margin, CMFB loop (phase 2, hold, reset) | at least 55 deg | 87.5 deg | ff_hot | schematic with extracted amplifier |
+| first integrator settling to 0.1% | at most 150 ns | 89.2 ns (x1 peaks 198 mV the wrong way) | ss_cold | schematic with extracted amplifier and trim DAC |
+| trim DAC least step (monotonic) | at least 0 mV | 0.672 mV | tt, sample 3 | schematic with extracted amplifier and trim DAC |
+| trim DAC largest step | at most 0.8 mV | 0.752 mV | ss_cold, sample 2 | schematic with extracted amplifier and trim DAC |
+| trim reach below code 32 | at least 20 mV | 21.71 mV | ff_hot, sample 3 | schematic with extracted amplifier and trim DAC |
+| trim reach above code 32 | at least 20 mV | 21.02 mV | ff_hot, sample 3 | schematic with extracted amplifier and trim DAC |
+| residual offset at the code that calibration chooses | at most 1 mV (stretch 0.5 mV) | 0.263 mV | ff_hot, sample 1 | schematic with extracted amplifier and trim DAC, code chosen on the loop model |
+| amplifier offset beside the input at code 32, before trim | reported | -5.79 to 2.18 mV | 15 samples | schematic with extracted amplifier and trim DAC |
+| trim reference loop phase margin | at least 55 deg | 70.0 deg | ss_cold | schematic with extracted trim DAC |
+| master bias start-up from its held zero-current state | at most 10 us | 0.436 us | ss_cold | schematic |
 | first two SAR decisions in the right direction | 2 | 2 | all six corner and sample runs | schematic with extracted amplifier and trim DAC |
 | cycles from reset release to the second decision | at most 200 | 194.41 | all six runs | schematic with extracted amplifier and trim DAC |
-| whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.52 mV (code read back 32) | tt | schematic with extracted amplifier and trim DAC |
-| analog supply current while converting | at most 800 uA | 467.3 uA | tt | schematic with extracted amplifier and trim DAC |
+| whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.26 mV (code read back 32) | tt | schematic with extracted amplifier and trim DAC |
+| analog supply current while converting | at most 800 uA | 482.5 uA | tt | schematic with extracted amplifier and trim DAC |
 
 In their own configurations, in the same run, both drawn cells pass the kit's DRC with no error
 and match their schematics in LVS. cendel_ota (19,906 um2) gives 82.4, 83.9 and 79.9 dB of gain
