@@ -104,7 +104,9 @@ schematic unless a row says otherwise.
        the rows need.
      - The design notes record each check, the time per cycle (7.6 to 8.1 s at the three corners
        in the clean-clone run of commit 009d210, on the extracted amplifier and trim DAC) and CI's
-       time, 67 minutes on 8 cores, which is still over its 60 minutes.
+       time, 67 minutes on 8 cores, which is still over its 60 minutes. At reltol 3e-4 CI took 38
+       to 44 minutes, but a run stalled at a clock edge about once in 1400 cycles, so the decks are
+       back at 1e-4 and L2 stays open.
    * - L3
      - At the start of phase 2, x1 steps the wrong way before it settles.
      - moderate

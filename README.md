@@ -27,7 +27,7 @@ with a separate Cd2 = 0.25 pF DAC branch (c2 = 1, b2 = 1/2), so the noise transf
 
 ## Results
 
-Figures from the sign-off run on a clean clone of commit 0e587d3 (`.ci/run` on 8 cores, SIGNOFF FAIL only because one mod_run was voided after a simulator stall), the worst over the corners (tt, ss_cold, ff_hot) and mismatch samples that each row covers.
+Figures from the sign-off run on a clean clone of commit 0e587d3 (`.ci/run` on 8 cores, whole circuit at reltol 3e-4, SIGNOFF FAIL only because one mod_run was voided after a simulator stall; the decks are now back at reltol 1e-4, which no CI run has covered with these cells), the worst over the corners (tt, ss_cold, ff_hot) and mismatch samples that each row covers.
 In that run cendel_ota and cendel_trimdac were simulated from their extracted layouts (Magic's
 extraction with fingers and resistor bars merged), and every other cell from its schematic, so the
 source column says "extracted" for a row whose bench holds only drawn cells and "schematic with
@@ -47,8 +47,8 @@ extracted amplifier and trim DAC" otherwise. The model does not exist yet.
 | amplifier offset beside the input at code 32, before trim | reported | -5.79 to 2.18 mV | 15 samples | schematic with extracted amplifier and trim DAC |
 | trim reference loop phase margin | at least 55 deg | 70.0 deg | ss_cold | schematic with extracted trim DAC |
 | master bias start-up from its held zero-current state | at most 10 us | 0.436 us | ss_cold | schematic |
-| first two SAR decisions in the right direction | 2 | 2 | all six corner and sample runs | schematic with extracted amplifier and trim DAC |
-| cycles from reset release to the second decision | at most 200 | 194.41 | all six runs | schematic with extracted amplifier and trim DAC |
+| first two SAR decisions in the right direction | 2 | 2 | all six corner and sample runs (ff_hot sample 1 from a repeat that signoff voided) | schematic with extracted amplifier and trim DAC |
+| cycles from reset release to the second decision | at most 200 | 194.41 | all six runs (as above) | schematic with extracted amplifier and trim DAC |
 | whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.26 mV (code read back 32) | tt | schematic with extracted amplifier and trim DAC |
 | analog supply current while converting | at most 800 uA | 482.5 uA | tt | schematic with extracted amplifier and trim DAC |
 
