@@ -80,24 +80,25 @@ calloop::write_input cut.in 1.0 1200.0 0 0 0 $linear
 set f [open cut.in]
 set lines [split [string trim [read $f]] \n]
 close $f
+set offsets_line [lindex $lines end]
 set f [open cut.in w]
-puts $f [join [lrange $lines 0 end-1] \n]
+puts $f [join [lreplace $lines end end [join [lrange $offsets_line 0 end-1]]] \n]
 close $f
 check "model on a short file fails" {[fails {calloop::run $root cut.in}]}
 set f [open cut.in w]
-puts $f [join [lreplace $lines 20 20 1.0e-0x3] \n]
+puts $f [join [lreplace $lines end end [join [lreplace $offsets_line 20 20 1.0e-0x3]]] \n]
 close $f
 check "model on a garbled file fails" {[fails {calloop::run $root cut.in}]}
 check "model on no file fails" {[fails {calloop::run $root no_such.in}]}
 
 # a log without its lines fails
-set good "cal_loop code 18\ncal_loop cycles 994.75\ncal_loop levels 700 2697 699\ncal_loop done\n"
+set good "model cal_code 18\nmodel cal_cycles 994.75\nmodel levels 700 2697 699\nmodel done\n"
 check "good log parses" {[dict get [calloop::parse $good] code] == 18}
-check "log without done fails" {[fails {calloop::parse [regsub -line {^cal_loop done$} $good ""]}]}
-check "log without code fails" {[fails {calloop::parse [regsub -line {^cal_loop code .*$} $good ""]}]}
+check "log without done fails" {[fails {calloop::parse [regsub -line {^model done$} $good ""]}]}
+check "log without code fails" {[fails {calloop::parse [regsub -line {^model cal_code .*$} $good ""]}]}
 check "code out of range fails" {[fails {calloop::parse [regsub {code 18} $good "code 64"]}]}
 check "garbled cycles fail" {[fails {calloop::parse [regsub {cycles 994.75} $good "cycles 99x"]}]}
-check "missing level counts fail" {[fails {calloop::parse [regsub -line {^cal_loop levels .*$} $good ""]}]}
-check "error line fails" {[fails {calloop::parse "cal_loop error: no cal_done within 4096 cycles\n$good"}]}
+check "missing level counts fail" {[fails {calloop::parse [regsub -line {^model levels .*$} $good ""]}]}
+check "error line fails" {[fails {calloop::parse "model error: no cal_done within 4096 cycles\n$good"}]}
 
 report

@@ -1,4 +1,4 @@
-# cendel calibration on the loop model
+# cendel calibration on the model
 
 source [file join [file dirname [info script]] trimsweep.tcl]
 
@@ -12,60 +12,83 @@ proc calloop::number {name value} {
     return $value
 }
 
-# write the model's input in volts: g, vref, own offsets at levels 0, +1 and -1, then 64 offsets
+# write a parameter file for the model, ideal except the trim transfer
 proc calloop::write_input {path g vref_mv own_zero_mv own_plus_mv own_minus_mv offsets_mv} {
     trimsweep::check $offsets_mv
     number g $g
     if {$g <= 0} { error "g must be positive, got $g" }
-    set values [list $g [expr {1e-3 * [number vref $vref_mv]}]]
-    foreach name {own_zero own_plus own_minus} value [list $own_zero_mv $own_plus_mv $own_minus_mv] {
-        lappend values [expr {1e-3 * [number $name $value]}]
+    set volts {}
+    foreach name {vref own_zero own_plus own_minus} value [list $vref_mv $own_zero_mv $own_plus_mv $own_minus_mv] {
+        lappend volts [format %.12e [expr {1e-3 * [number $name $value]}]]
     }
-    foreach value $offsets_mv { lappend values [expr {1e-3 * $value}] }
+    lassign $volts vref own_zero own_plus own_minus
+    set offsets {}
+    foreach value $offsets_mv { lappend offsets [format %.12e [expr {1e-3 * $value}]] }
+
     set f [open $path w]
-    foreach value $values { puts $f [format %.12e $value] }
+    puts $f "# cendel calibration input: the loop is ideal except the trim transfer"
+    puts $f "# Absolute zero turns kT/C off, so the search sees the trim transfer alone."
+    puts $f "temp_c -273.15"
+    puts $f "vref_v $vref"
+    puts $f "gain_vout_v -1.2 1.2"
+    puts $f "gain_db 200 200"
+    puts $f "phase2_s 190e-9"
+    puts $f "int1_slew_vps 1e18"
+    puts $f "int1_tau_s 1e-15"
+    puts $f "int2_slew_vps 1e18"
+    puts $f "int2_tau_s 1e-15"
+    puts $f "noise_white_v2hz 0"
+    puts $f "noise_flicker_v2 0"
+    puts $f "noise_fold_hz 0"
+    puts $f "comp_offset_h_v 0"
+    puts $f "comp_offset_l_v 0"
+    puts $f "trim_g [format %.12e $g]"
+    puts $f "own_zero_v $own_zero"
+    puts $f "own_plus_v $own_plus"
+    puts $f "own_minus_v $own_minus"
+    puts $f "trim_offset_v [join $offsets]"
     close $f
 }
 
-# compile the logic with the loop model in the current folder and run it on one input file
+# compile the model with the logic in the current folder and run the calibration on one parameter file
 proc calloop::run {root input} {
-    set sources [list [file join $root rtl cendel_cal.sv] [file join $root benches cal_loop.sv]]
+    set sources [list [file join $root rtl cendel_cal.sv] [file join $root model cendel_mod.sv]]
     foreach source $sources {
         if {![file exists $source]} { error "missing $source" }
     }
-    puts "compiling the loop model with iverilog"
-    if {[catch {exec iverilog -g2012 -o cal_loop.vvp {*}$sources 2>@1} message]} {
+    puts "compiling the model with iverilog"
+    if {[catch {exec iverilog -g2012 -o cendel_mod.vvp {*}$sources 2>@1} message]} {
         error "iverilog failed: $message"
     }
-    puts "running the loop model on $input"
-    set status [catch {exec vvp -n cal_loop.vvp +input=$input 2>@1} log]
+    puts "running the calibration on $input"
+    set status [catch {exec vvp -n cendel_mod.vvp +params=$input +mode=cal 2>@1} log]
     set f [open cal_loop.log w]
     puts $f $log
     close $f
-    if {$status} { error "the loop model failed: $log" }
+    if {$status} { error "the model failed: $log" }
     return $log
 }
 
 # read the chosen code, the cycles to cal_done and the level counts after it from the model's log
 proc calloop::parse {log} {
-    if {[regexp -line {^cal_loop error: .*$} $log line]} { error $line }
-    if {![regexp -line {^cal_loop done$} $log]} { error "the loop model did not finish" }
-    if {![regexp -line {^cal_loop code (\S+)$} $log -> code]
+    if {[regexp -line {^model error: .*$} $log line]} { error $line }
+    if {![regexp -line {^model done$} $log]} { error "the model did not finish" }
+    if {![regexp -line {^model cal_code (\S+)$} $log -> code]
         || ![string is integer -strict $code] || $code < 0 || $code > 63} {
-        error "the loop model printed no valid code"
+        error "the model printed no valid code"
     }
-    if {![regexp -line {^cal_loop cycles (\S+)$} $log -> cycles]} {
-        error "the loop model printed no cycle count"
+    if {![regexp -line {^model cal_cycles (\S+)$} $log -> cycles]} {
+        error "the model printed no cycle count"
     }
     number cycles $cycles
     if {$cycles <= 0} { error "garbled cycle count: $cycles" }
-    if {![regexp -line {^cal_loop levels (\S+) (\S+) (\S+)$} $log -> plus zero minus]} {
-        error "the loop model printed no level counts"
+    if {![regexp -line {^model levels (\S+) (\S+) (\S+)$} $log -> plus zero minus]} {
+        error "the model printed no level counts"
     }
     foreach count [list $plus $zero $minus] {
         if {![string is integer -strict $count] || $count < 0} { error "garbled level count: $count" }
     }
-    if {$plus + $zero + $minus == 0} { error "the loop model counted no levels" }
+    if {$plus + $zero + $minus == 0} { error "the model counted no levels" }
     return [dict create code $code cycles $cycles plus $plus zero $zero minus $minus]
 }
 
