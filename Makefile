@@ -71,6 +71,8 @@ test:
 	tclsh tests/test_spread.tcl
 	tclsh tests/test_reduce.tcl
 	tclsh tests/test_calloop.tcl
+	python3 tests/test_sndr.py
+	python3 tests/test_model.py
 	tclsh tests/test_ownoffset.tcl
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_ngspice.tcl
