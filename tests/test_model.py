@@ -10,6 +10,7 @@ import unittest
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 WORK = os.path.join(ROOT, "build", "tests", "model")
+EXAMPLE = os.path.join(ROOT, "tests", "cases", "model_example.params")
 IMAGE = os.path.join(WORK, "cendel_mod.vvp")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
@@ -154,6 +155,17 @@ class ModelTest(unittest.TestCase):
         expected = predicted_db(4.0 * BOLTZMANN * kelvin / 1e-12 / OSR)
         print(f"  kT/C sndr_db = {value:.2f}, predicted {expected:.2f}")
         self.assertAlmostEqual(value, expected, delta=1.5)
+
+    def test_example_parameters(self):
+        # white folded, flicker over the band's 256 bins, kT/C of Cs1 at 27 C
+        white = 5.3e-17 * 2.36e7 / OSR
+        flicker = 1e-12 * math.log(256.0)
+        ktc = 4.0 * BOLTZMANN * 300.15 / 1e-12 / OSR
+        value, output = sine_sndr(EXAMPLE, "example.txt")
+        expected = predicted_db(white + flicker + ktc)
+        print(f"  example sndr_db = {value:.2f}, predicted {expected:.2f}, x1 {printed(output, 'x1_max_v')} V")
+        self.assertAlmostEqual(value, expected, delta=1.5)
+        self.assertLessEqual(printed(output, "cal_cycles"), 1024)
 
     def test_seed_repeats(self):
         params = write_params("white.params", {"noise_white_v2hz": 1e-13, "noise_fold_hz": 1.536e7})
