@@ -147,6 +147,21 @@ class ModelTest(unittest.TestCase):
         self.assertIn("estimate from .noise", output)
         self.assertAlmostEqual(value, expected, delta=1.5)
 
+    def test_flicker_noise(self):
+        # The band's upper bins hold enough of them to read K / f to a fraction of a dB, while the
+        # lowest octaves scatter by a few dB from record to record.
+        k = 2.16e-9
+        params = write_params("flicker.params", {"noise_flicker_v2": k})
+        record = os.path.join(WORK, "flicker.txt")
+        result = run_model(f"+params={params}", "+mode=sine", f"+out={record}")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        power, window = sndr.spectrum(sndr.read_record(record))
+        measured = power[80:256].sum()
+        expected = k * 65536 * (window ** 2).sum() * math.log(256 / 80) / (2.0 * 1.2 ** 2)
+        error_db = 10.0 * math.log10(measured / expected)
+        print(f"  flicker in bins 80 to 255: {error_db:+.2f} dB against K / f")
+        self.assertAlmostEqual(error_db, 0.0, delta=1.0)
+
     def test_ktc_noise(self):
         # 27000 C puts kT/C of Cs1 a hundred times over the quantisation noise
         kelvin = 27000.0 + 273.15
