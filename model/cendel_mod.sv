@@ -139,7 +139,8 @@ module cendel_mod;
         $fatal(1);
     endfunction
 
-    // check a token as a plain decimal number
+    // Check every token here, because $sscanf reads the head of a garbled number and drops the
+    // rest (1.0e-0x3 reads as 1).
     function automatic bit is_number(input string text);
         integer i;
         integer digits;
