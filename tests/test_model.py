@@ -207,6 +207,16 @@ class ModelTest(unittest.TestCase):
         # 1.02 (5 mV + 0.7 mV (code - 32)) is least at code 25
         self.assertEqual(code, 25)
 
+    def test_calibration_without_done_fails(self):
+        image = os.path.join(WORK, "cal_stuck.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", image, os.path.join(ROOT, "tests", "cases", "cal_stuck.sv"),
+                        os.path.join(ROOT, "model", "cendel_mod.sv")], check=True)
+        result = subprocess.run(["vvp", "-n", image, f"+params={write_params('quiet.params')}", "+mode=cal"],
+                                capture_output=True, text=True, cwd=WORK)
+        print(f"  stuck logic: exit {result.returncode}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("model error: no cal_done within 4096 cycles", result.stdout)
+
     # bad parameter files
     def test_bad_params_fail(self):
         cases = {
