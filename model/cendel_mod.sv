@@ -386,9 +386,15 @@ module cendel_mod;
     function automatic real conserve(input real x, input real k, input real d);
         real held;
         real next;
+        real last;
         held = x + input_error(x) + d;
         next = x + d;
-        repeat (4) next = held - (1.0 + k) * input_error(next);
+        for (int i = 0; i < 100; i++) begin
+            last = next;
+            next = held - (1.0 + k) * input_error(next);
+            if (next - last < 1.0e-12 && last - next < 1.0e-12) return next;
+        end
+        fail($sformatf("no charge balance at x = %g V, the gain is too low", x));
         return next;
     endfunction
 

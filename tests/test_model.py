@@ -137,6 +137,39 @@ class ModelTest(unittest.TestCase):
         print(f"  int_rst low from cycle {start}, sinc2 value {value:.3f} mV")
         self.assertAlmostEqual(value, 300.0, delta=1.0)
 
+    # finite gain and settling, first steps after int_rst falls
+    def first_steps(self, name, changes):
+        out = os.path.join(WORK, f"{name}.txt")
+        result = run_model(f"+params={write_params(name + '.params', changes)}", "+mode=dc", "+vin=0.3",
+                           "+code=32", "+release_ns=1000", "+cycles=12", f"+out={out}")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        with open(out) as f:
+            rows = [line.split() for line in f]
+        start = next(index for index, row in enumerate(rows) if row[1] == "0")
+        return [(float(row[4]), float(row[5])) for row in rows[start + 1:start + 3]]
+
+    def test_finite_gain(self):
+        # charge balance with A = 10: x' (1 + (1 + k) / A) = x (1 + 1 / A) + d
+        gain = 10.0
+        u = 0.3 + 1.02 * 5e-3
+        (x1_first, _), (x1_second, x2_second) = self.first_steps("gain20", {"gain_db": "20 20"})
+        x1 = 0.25 * u / (1.0 + 1.25 / gain)
+        print(f"  x1 {x1_first:.6f} and {x1_second:.6f} V, x2 {x2_second:.6f} V")
+        self.assertAlmostEqual(x1_first, x1, delta=1e-6)
+        self.assertAlmostEqual(x1_second, (x1 * (1.0 + 1.0 / gain) + 0.25 * u) / (1.0 + 1.25 / gain), delta=1e-6)
+        self.assertAlmostEqual(x2_second, x1 / (1.0 + 2.5 / gain), delta=1e-6)
+
+    def test_settling(self):
+        step = 0.25 * (0.3 + 1.02 * 5e-3)
+
+        # two time constants in phase 2
+        (x1, _), _ = self.first_steps("tau", {"int1_tau_s": "95e-9"})
+        self.assertAlmostEqual(x1, step * (1.0 - math.exp(-2.0)), delta=1e-6)
+
+        # slewing through the whole phase
+        (x1, _), _ = self.first_steps("slew", {"int1_slew_vps": "2e5"})
+        self.assertAlmostEqual(x1, 2e5 * 190e-9, delta=1e-6)
+
     # noise against its prediction
     def test_white_noise(self):
         density, fold = 1e-13, 1.536e7
