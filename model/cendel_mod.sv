@@ -112,6 +112,8 @@ module cendel_mod;
     real    ktc_sd_cs2;
     real    ktc_sd_cd2;
     real    white_sd;
+    real    spare;
+    bit     spare_ready = 1'b0;
     real    flicker_pole [0:FLICKER_SECTIONS-1];
     real    flicker_drive [0:FLICKER_SECTIONS-1];
     real    flicker_state [0:FLICKER_SECTIONS-1];
@@ -412,13 +414,19 @@ module cendel_mod;
         return target - direction * slew * tau * $exp(-(phase2 - slewing) / tau);
     endfunction
 
-    // seeded unit normal, Box-Muller
+    // seeded unit normal, Box-Muller, keeping the pair's second value for the next call
     function automatic real gaussian();
-        real u1;
-        real u2;
-        u1 = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
-        u2 = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
-        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+        real radius;
+        real angle;
+        if (spare_ready) begin
+            spare_ready = 1'b0;
+            return spare;
+        end
+        radius = $sqrt(-2.0 * $ln(($unsigned($random(seed)) + 0.5) / 4294967296.0));
+        angle = 2.0 * PI * ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+        spare = radius * $sin(angle);
+        spare_ready = 1'b1;
+        return radius * $cos(angle);
     endfunction
 
     // set up the noise sources
