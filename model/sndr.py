@@ -69,7 +69,7 @@ def measure(record, signal_bin=None):
     signal_power = power[sorted(signal)].sum()
 
     # fill the DC and signal lobes with the mean of their nearest noise bins
-    fill_dc = power[first:first + 2 * LOBE].mean() * (first - 1)
+    fill_dc = power[noise[:2 * LOBE]].mean() * (first - 1)
     neighbours = [k for k in noise if abs(k - signal_bin) <= 3 * LOBE]
     fill_signal = power[neighbours].mean() * len(signal)
     noise_power = power[noise].sum() + fill_dc + fill_signal
