@@ -110,10 +110,4 @@ check "reference in mV fails" {[fails {ownoffset::read_vref [regsub -line {^own_
 check "equal offsets cannot fit g" {[fails {ownoffset::fit 2.0 1.0 2.5 1.0}]}
 check "empty text fails" {[fails {result ""}]}
 
-# the deck reads every planned cycle
-set deck [ownoffset::deck header.spice cells.spice /project]
-check "deck prints every reading" {[regexp -all -line {^print own_x1_} $deck] == [llength [ownoffset::read_cycles [ownoffset::plan]]]}
-check "deck prints the reference" {[regexp -line {^print own_vref$} $deck]}
-check "deck includes the integrator" {[string first "/project/cells/top/cendel_int.spice" $deck] >= 0}
-
 report

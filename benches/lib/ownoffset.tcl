@@ -1,20 +1,22 @@
 # cendel own offset of the first integrator
-source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval ownoffset {
     variable period 390.625e-9
     variable ramp 2e-6
-    variable clock_start 2.5e-6
     variable a1 0.25
     variable codes {24 40}
-    variable first_hold 30
+    variable first_hold 10
     variable hold 4
     variable window 6
     variable pairs 1
     variable read_at 190e-9
-    variable control_at 10e-9
-    variable level_at 20e-9
-    variable step_max 5e-9
+    variable control_at 40e-9
+    variable level_at 50e-9
+
+    # Keep CLKA low until 16 us. The board reference settles with a time constant of 2 us, and
+    # the hold reading at code 24 follows it by about 5 uV per mV, while an idle microsecond
+    # costs a small part of what a clocked cycle does.
+    variable clock_start 16e-6
 }
 
 # start of clock cycle n, the rising edge of CLKA
@@ -80,114 +82,6 @@ proc ownoffset::pwl {levels offset high} {
         set value $next
     }
     return $points
-}
-
-# deck text: first integrator with shorted inputs, forced DAC levels and ideal phases
-proc ownoffset::deck {header netlist root} {
-    variable period
-    variable ramp
-    variable clock_start
-    variable read_at
-    variable control_at
-    variable level_at
-    variable step_max
-    set plan [plan]
-    set cycles [dict get $plan cycles]
-    set count [llength $cycles]
-    set stop [format %.9g [expr {[edge $count] + 2e-9}]]
-
-    # phase edges as the clock generator makes them at tt, from the CLKA edge
-    set ph1_delay [format %.9g [expr {$clock_start + 4.1e-9}]]
-    set ph2_delay [format %.9g [expr {$clock_start + 199.5e-9}]]
-
-    set text "* cendel own offset of the first integrator
-.include $header
-.include $netlist
-.include [file join $root cells top cendel_int.spice]
-.option optran 0 0 0
-
-* KLU gave the same own offsets as Sparse within 0.2 uV at tt, in about four fifths of the time.
-.option klu
-
-* supplies ramp from zero
-vdda_src vdda_s 0 pwl 0 0 $ramp {vdd}
-rdda vdda_s vdda 0.5
-
-* reference through its pins, decoupled off chip, and the ladder for VCM
-[ngspice::board_reference $ramp]
-xladder refp refn tp tm vcm 0 cendel_ladder
-
-* inputs from a bridge at mid-scale, cut off by cal_short
-vinp_src vinp_s 0 pwl 0 0 $ramp 1.65
-rinp vinp_s vinp 1k
-vinn_src vinn_s 0 pwl 0 0 $ramp 1.65
-rinn vinn_s vinn 1k
-
-* master bias
-xbias ib_ota1 ib_ota2 ib_trim 0 vdda 0 cendel_bias
-
-* Phases stand in for the clock generator with its delays at tt. The delayed phases fall
-* 1.2 ns after the others, and each phase starts about 1 ns after the other has ended.
-vph1_src ph1_s 0 pulse 0 {vdd} $ph1_delay 1n 1n 191.9n $period
-rph1 ph1_s ph1 50
-vph1b_src ph1b_s 0 pulse {vdd} 0 $ph1_delay 1n 1n 191.9n $period
-rph1b ph1b_s ph1b 50
-vph1d_src ph1d_s 0 pulse 0 {vdd} $ph1_delay 1n 1n 193.1n $period
-rph1d ph1d_s ph1d 50
-vph1db_src ph1db_s 0 pulse {vdd} 0 $ph1_delay 1n 1n 193.1n $period
-rph1db ph1db_s ph1db 50
-vph2_src ph2_s 0 pulse 0 {vdd} $ph2_delay 1n 1n 191.8n $period
-rph2 ph2_s ph2 50
-vph2b_src ph2b_s 0 pulse {vdd} 0 $ph2_delay 1n 1n 191.8n $period
-rph2b ph2b_s ph2b 50
-vph2d_src ph2d_s 0 pulse 0 {vdd} $ph2_delay 1n 1n 192.9n $period
-rph2d ph2d_s ph2d 50
-vph2db_src ph2db_s 0 pulse {vdd} 0 $ph2_delay 1n 1n 192.9n $period
-rph2db ph2db_s ph2db 50
-
-* DAC level, trim code, cal_short and int_rst at their 3.3 V levels from the bench
-"
-    set high "{vdd}"
-    set int_rst [lmap record $cycles {lindex $record 1}]
-    set qh [lmap record $cycles {expr {[lindex $record 2] == 1}}]
-    set ql [lmap record $cycles {expr {[lindex $record 2] >= 0}}]
-    append text "vqh_src qh_s 0 pwl [pwl $qh $level_at $high]\nrqh qh_s qh 50\n"
-    append text "vql_src ql_s 0 pwl [pwl $ql $level_at $high]\nrql ql_s ql 50\n"
-    append text "vir_src ir_s 0 pwl [pwl $int_rst $control_at $high]\nrir ir_s ir 50\n"
-    append text "virb_src irb_s 0 pwl [pwl [lmap v $int_rst {expr {!$v}}] $control_at $high]\nrirb irb_s irb 50\n"
-    append text "vcs_src cs_s 0 pwl 0 0 $ramp {vdd}\nrcs cs_s cs 50\nrcsb csb 0 50\n"
-    foreach bit {5 4 3 2 1 0} {
-        set levels [lmap record $cycles {expr {([lindex $record 0] >> $bit) & 1}}]
-        append text "vc${bit}_src c${bit}_s 0 pwl [pwl $levels $control_at $high]\nrc$bit c${bit}_s c$bit 50\n"
-    }
-
-    append text "
-* first and second integrators as in the core
-xint vinp vinn vcm refp refn x1p x1n x2p x2n qh ql cs csb ir irb
-+ c5 c4 c3 c2 c1 c0 ib_ota1 ib_ota2 ib_trim
-+ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdda 0 cendel_int
-
-.control
-set num_threads=1
-save v(x1p) v(x1n) v(refp) v(refn)
-tran 1n $stop 0 $step_max uic
-let x1 = v(x1p) - v(x1n)
-let vref = v(refp) - v(refn)
-
-* print rather than echo, which keeps only six digits
-"
-    foreach n [read_cycles $plan] {
-        append text "meas tran read_$n find x1 at=[format %.9g [expr {[edge $n] + $read_at}]]\n"
-        append text "let own_x1_$n = read_$n\nprint own_x1_$n\n"
-    }
-    set first_pair [dict get $plan roles [lindex [dict keys [dict get $plan roles]] 0] pairs]
-    append text "meas tran read_vref avg vref from=[format %.9g [edge $first_pair]] to=[format %.9g [edge [expr {$count - 1}]]]
-let own_vref = read_vref
-print own_vref
-.endc
-.end
-"
-    return $text
 }
 
 # x1 in mV by cycle from lines "own_x1_CYCLE = VOLTS"; each cycle at most once
