@@ -131,6 +131,7 @@ check "deck prints every reading" {[regexp -all -line {^print own_x1_} $deck] ==
 check "deck prints the reference" {[regexp -line {^print own_vref$} $deck]}
 check "deck includes the metered integrator" {[string first ".include /run/cendel_int_metered.spice" $deck] >= 0}
 check "deck includes the clock generator" {[string first "/project/cells/cendel_clkgen.spice" $deck] >= 0}
+check "deck leaves out a clock generator that the netlist has" {[string first "cendel_clkgen.spice" [trimrun::deck header.spice cells.spice /project /run/int.spice 0]] < 0}
 check "deck reads 64 offsets" {[regexp -all -line {^echo "trim_offset \d+ } $deck] == 64}
 check "CLKA runs the plan's cycles, then stops" {[regexp -line "^vclka_src clka_s 0 pulse 0 \\{vdd\\} \\S+ 2n 2n \\S+ \\S+ $count\$" $deck]}
 check "CLKA has its pad load" {[regexp -line {^cpin_clka clka 0 1p$} $deck]}

@@ -5,9 +5,9 @@ namespace eval ownoffset {
     variable ramp 2e-6
     variable a1 0.25
     variable codes {24 40}
-    variable first_hold 10
+    variable first_hold 8
     variable hold 4
-    variable window 6
+    variable window 4
     variable pairs 1
     variable read_at 190e-9
     variable control_at 40e-9

@@ -9,6 +9,8 @@ namespace eval trimrun {
     variable sweep_delay 500e-9
     variable average 50e-9
     variable early 100e-9
+    # A 20 ns step cap gave the 64 offsets of a 5 ns cap within 0.1 uV and the own offsets
+    # within 1.2 uV at tt, and saves most of the time points of the idle start and the sweep.
     variable step_max 20e-9
     variable settled_max 0.005
 }
@@ -72,7 +74,7 @@ proc trimrun::metered_integrator {root} {
 
 # deck text: first integrator with shorted inputs, phases from the clock generator, the
 # own-offset plan, then int_rst held and the 64 codes stepped with CLKA stopped
-proc trimrun::deck {header netlist root integrator} {
+proc trimrun::deck {header netlist root integrator {clkgen 1}} {
     variable average
     variable early
     variable step_max
@@ -89,14 +91,13 @@ proc trimrun::deck {header netlist root integrator} {
     set text "* cendel trim run of the first integrator
 .include $header
 .include $netlist
-.include [file join $root cells cendel_clkgen.spice]
-.include $integrator
+[expr {$clkgen ? ".include [file join $root cells cendel_clkgen.spice]\n" : ""}].include $integrator
 .option optran 0 0 0
 
 * KLU gave the same own offsets as Sparse within 0.2 uV at tt, in about four fifths of the time.
-* Trap with a 20 ns step cap ran in 0.9 of the time of trap with 5 ns, with the same 64
-* offsets within 0.1 uV and the own offsets within 1.2 uV at tt.
-.option klu method=trap
+* Keep gear. Trap ran about a fifth faster but stopped once at a CLKA edge with a timestep too
+* small at vdda.
+.option klu
 
 * supplies ramp from zero
 vdda_src vdda_s 0 pwl 0 0 $ramp {vdd}
@@ -298,10 +299,15 @@ proc trimrun::measure {root} {
     puts -nonewline $f [metered_integrator $root]
     close $f
 
+    # take the clock generator's schematic where the bench's cells leave it out
+    set f [open $netlist]
+    set clkgen [expr {![regexp -line {^\.subckt cendel_clkgen\s} [read $f]]}]
+    close $f
+
     # run the clocked plan and the sweep in one transient
     puts "trimrun: own-offset plan at codes $ownoffset::codes, then the 64-code sweep, in one ngspice run"
     set started [clock milliseconds]
-    set log [ngspice::run [deck $header $netlist $root $integrator]]
+    set log [ngspice::run [deck $header $netlist $root $integrator $clkgen]]
     puts "trimrun: ngspice took [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]] minutes"
 
     # report the readings as they are evaluated
