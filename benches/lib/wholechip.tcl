@@ -68,10 +68,7 @@ proc wholechip::deck {title root vin bypass code force_lines stop_time probes} {
 * settings, trap and the 5 ns step cap matched the slow settings on 40 cycles within 5 uV of x1,
 * and KLU matched Sparse within 1 uV while taking 18% less time. reltol 3e-4 is 30% faster but
 * stalled at clock edges about once in 1400 cycles.
-* chgtol of 0.1 fC stops the gate charges of the small logic nodes from setting the step at every
-* clock edge. It cut 40 cycles from 424 to 254 s with equal symbols, x1 within 10 uV and x2
-* within 78 uV, and it ran through a supply-ramp stall of the default setting. 1 fC stalled.
-.option xtrtol=7 rshunt=1e12 method=trap klu chgtol=1e-13
+.option xtrtol=7 rshunt=1e12 method=trap klu
 
 * supplies ramp from zero
 vdda_src vdda_s 0 pwl 0 0 5u {vdd}
