@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cendel.toml
 BLOCK_BENCHES := ota_dc ota_ac settle trim_ref startup trim
 
-.PHONY: all rtl tt corners trst mc crossings ota_layout sim_netlists test check clean
+.PHONY: all rtl tt corners trst model sndr mc crossings ota_layout sim_netlists test check clean
 
 all: rtl
 
@@ -43,6 +43,22 @@ CROSSINGS := ss_hv_cold,ff_lv_hot,ss_passive_bcs,ff_passive_wcs
 crossings: rtl sim_netlists
 	$(SIGNOFF) sim benches/crossings.toml ota_dc ota_ac settle startup trim_ref --corner $(CROSSINGS) -j 2 --out build/crossings
 
+# model parameters from block simulations, calibration and SNDR at the three corners
+model: rtl
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/model
+
+# SNDR at each corner, and the spectrum of the worst corner's record
+sndr: model
+	@worst=""; least=""; \
+	for corner in tt ss_cold ff_hot; do \
+	  value=$$(sed -n 's/^sndr_db = //p' build/model/spec/model/$$corner/command.log); \
+	  test -n "$$value" || { echo "no sndr_db at $$corner"; exit 1; }; \
+	  echo "$$corner: sndr_db = $$value"; \
+	  if [ -z "$$least" ] || awk "BEGIN { exit !($$value < $$least) }"; then least=$$value; worst=$$corner; fi; \
+	done; \
+	echo "worst corner $$worst, $$least dB"; \
+	python3 model/sndr.py build/model/spec/model/$$worst/record.txt --png doc/cendel_spectrum.png
+
 # the drawn amplifier and trim DAC
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/cendel_ota.gds build/layout/cendel_trimdac.gds
@@ -77,6 +93,7 @@ test:
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_trimrun.tcl
 	tclsh tests/test_ngspice.tcl
+	tclsh tests/test_modelfit.tcl
 
 # what CI runs
 check: rtl ota_layout sim_netlists test

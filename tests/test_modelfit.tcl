@@ -104,7 +104,22 @@ set kicked [lmap row [waveform -0.45 20e6 10e-9 0] {
 }]
 set result [modelfit::settling $kicked 2 0 200e-9 1e-9]
 check "a wrong-way kick of 100 V/us does not set the slew" {[within [dict get $result slew] 22e6 0.02]}
-check "unsettled window fails" {[fails {modelfit::settling [waveform 0.3 10e6 40e-9 0] 2 0 100e-9 1e-9]}]}
+set early [lmap row [waveform -0.45 20e6 10e-9 0] {
+    lassign $row t zero v
+    set jump [expr {$t < 0.2e-9 ? 0.0 : ($t < 0.7e-9 ? -0.02 * ($t - 0.2e-9) / 0.5e-9 : -0.02)}]
+    list $t $zero [expr {$v + $jump}]
+}]
+set result [modelfit::settling $early 2 0 200e-9 1e-9]
+check "a 40 V/us feedthrough under 10% does not set the slew" {[within [dict get $result slew] 20e6 0.02]}
+set result [modelfit::settling [waveform 0.6 10e6 40e-9 0] 2 0 150e-9 1e-9]
+check "unsettled tail: tau 40 ns" {[within [dict get $result tau] 40e-9 0.01]}
+check "unsettled tail: step to the asymptote" {[within [dict get $result step] 0.6 0.001]}
+check "unsettled tail: slew 10 V/us" {[within [dict get $result slew] 10e6 0.02]}
+check "unsettled tail is flagged" {![dict get $result settled]}
+check "settled tail is flagged" {[dict get [modelfit::settling [waveform 0.3 10e6 20e-9 0] 2 0 200e-9 1e-9] settled]}
+set ramp {}
+for {set i 0} {$i <= 200} {incr i} { lappend ramp [list [expr {$i * 1e-9}] 0.0 [expr {$i * 1e-3}]] }
+check "a ramp that never settles fails" {[fails {modelfit::settling $ramp 2 0 200e-9 1e-9]}]}
 check "flat window fails" {[fails {modelfit::settling [waveform 0.0 10e6 40e-9 0] 2 0 100e-9 1e-9]}]}
 
 # crossings of a triangle

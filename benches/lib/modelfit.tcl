@@ -168,10 +168,28 @@ proc modelfit::crossings {rows col level direction} {
     return $times
 }
 
-# Settling of column col over the window: the step from the window's start to its end value,
-# the fastest slope in the step's direction over span seconds, and tau from the times at which
-# the error last exceeds 5% and 0.2% of the step (a ratio of 25 for a first-order tail). The
-# slope ignores the wrong-way kick that a DAC edge gives through the integrating capacitor.
+# value of a sampled window at time t, interpolated
+proc modelfit::value_at {window t} {
+    set previous [lindex $window 0]
+    foreach sample $window {
+        if {[lindex $sample 0] >= $t} {
+            lassign $previous t0 v0
+            lassign $sample t1 v1
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        set previous $sample
+    }
+    return [lindex $window end 1]
+}
+
+# Settling of column col over the window, for a step that starts at the window's start.
+# A tail that stays within 0.2% of its end value over the last quarter of the window gets tau
+# from the times at which the error last exceeds 5% and 0.2% (a ratio of 25 for a first-order
+# tail).
+# A tail that does not gets tau and its asymptote from three equally spaced points over the
+# last 40% of the window. The slew is the fastest slope between 10% and 90% of the step over
+# span seconds; the 10% floor keeps out the DAC edge's kick and the feedthrough at the start.
 proc modelfit::settling {rows col start end span} {
     set window [lmap row $rows {
         if {[lindex $row 0] < $start || [lindex $row 0] > $end} continue
@@ -183,20 +201,6 @@ proc modelfit::settling {rows col start end span} {
     set step [expr {$final - $first}]
     if {abs($step) < 1e-3} { error "no step to settle: [format %.3g $step] V" }
 
-    # fastest slope toward the final value, over a span so that a single sample does not set it
-    set sign [expr {$step < 0 ? -1.0 : 1.0}]
-    set slew 0.0
-    set j 0
-    set count [llength $window]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $window $i] t v
-        while {$j < $count && [lindex $window $j 0] < $t + $span} { incr j }
-        if {$j >= $count} break
-        lassign [lindex $window $j] tj vj
-        set slope [expr {$sign * ($vj - $v) / ($tj - $t)}]
-        if {$slope > $slew} { set slew $slope }
-    }
-
     # last times outside the 5% and 0.2% bands
     set outer $start
     set inner $start
@@ -206,11 +210,39 @@ proc modelfit::settling {rows col start end span} {
         if {$error > 0.05} { set outer $t }
         if {$error > 0.002} { set inner $t }
     }
+    set settled [expr {$inner > $outer && $inner < $end - 0.25 * ($end - $start)}]
+    if {$settled} {
+        set tau [expr {($inner - $outer) / log(25.0)}]
+    } else {
+        set h [expr {0.2 * ($end - $start)}]
+        set v1 [value_at $window [expr {$end - 2 * $h}]]
+        set v2 [value_at $window [expr {$end - $h}]]
+        set v3 $final
+        set d1 [expr {$v1 - $v2}]
+        set d2 [expr {$v2 - $v3}]
+        if {$d1 * $d2 <= 0 || abs($d2) >= abs($d1)} { error "the tail is no decaying exponential" }
+        set tau [expr {$h / log($d1 / $d2)}]
+        set final [expr {$v3 - $d2 * $d2 / ($d1 - $d2)}]
+        set step [expr {$final - $first}]
+    }
+
+    # fastest slope inside the 10% to 90% span, over span seconds so that no single sample sets it
+    set slew 0.0
+    set j 0
+    set count [llength $window]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $window $i] t v
+        while {$j < $count && [lindex $window $j 0] < $t + $span} { incr j }
+        if {$j >= $count} break
+        lassign [lindex $window $j] tj vj
+        set from [expr {($v - $first) / $step}]
+        set to [expr {($vj - $first) / $step}]
+        if {$from < 0.1 || $to > 0.9} continue
+        set slope [expr {($vj - $v) / $step * abs($step) / ($tj - $t)}]
+        if {$slope > $slew} { set slew $slope }
+    }
     if {$slew <= 0} { error "no slope toward the final value" }
-    if {$inner <= $outer} { error "no settling tail between the 5% and 0.2% bands" }
-    if {$inner > $end - 2 * $span} { error "still outside 0.2% at the end of the window" }
-    set tau [expr {($inner - $outer) / log(25.0)}]
-    return [dict create step $step slew $slew tau $tau]
+    return [dict create step $step slew $slew tau $tau settled $settled]
 }
 
 # trip point from the last bracket of a bisection, with its half width as resolution
