@@ -96,11 +96,17 @@ test:
 	tclsh tests/test_modelfit.tcl
 
 # what CI runs
+# Start the long cendel run first and run the two drawn cells' configurations beside it, so that
+# its whole-circuit benches start at once; its report follows theirs.
 check: rtl ota_layout sim_netlists test
 	@echo "pending rows:"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
-	$(SIGNOFF) run signoff/cendel_ota.toml
-	$(SIGNOFF) run signoff/cendel_trimdac.toml
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) > build/signoff_cendel.log 2>&1 & cendel=$$!; \
+	$(SIGNOFF) run signoff/cendel_ota.toml || status=1; \
+	$(SIGNOFF) run signoff/cendel_trimdac.toml || status=1; \
+	wait $$cendel || status=1; \
+	cat build/signoff_cendel.log; \
+	exit $$status
 
 clean:
 	rm -rf build
