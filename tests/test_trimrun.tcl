@@ -135,6 +135,7 @@ check "deck leaves out a clock generator that the netlist has" {[string first "c
 check "deck reads 64 offsets" {[regexp -all -line {^echo "trim_offset \d+ } $deck] == 64}
 check "CLKA runs the plan's cycles, then stops" {[regexp -line "^vclka_src clka_s 0 pulse 0 \\{vdd\\} \\S+ 2n 2n \\S+ \\S+ $count\$" $deck]}
 check "CLKA has its pad load" {[regexp -line {^cpin_clka clka 0 1p$} $deck]}
+check "vdda decoupled on the board" {[regexp -line {^cdda vdda 0 100n$} $deck]}
 set clean 1
 for {set code 0} {$code < 64} {incr code} {
     if {[code_at $deck [expr {[trimrun::window_end $code] - 60e-9}]] != $code} { set clean 0 }

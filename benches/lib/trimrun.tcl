@@ -10,7 +10,8 @@ namespace eval trimrun {
     variable average 50e-9
     variable early 100e-9
     # A 20 ns step cap gave the 64 offsets of a 5 ns cap within 0.1 uV and the own offsets
-    # within 1.2 uV at tt, and saves most of the time points of the idle start and the sweep.
+    # within 1.2 uV (trap, tt), and it saves most of the time points of the idle start and
+    # the sweep.
     variable step_max 20e-9
     variable settled_max 0.005
 }
@@ -104,6 +105,10 @@ vdda_src vdda_s 0 pwl 0 0 $ramp {vdd}
 rdda vdda_s vdda 0.5
 vddd_src vddd_s 0 pwl 0 0 $ramp {vddd}
 rddd vddd_s vddd 0.5
+
+* Decouple vdda on the board. Without it the clock generator's edges through the 0.5 ohm feed
+* stopped 10 of 12 runs with a timestep too small at vdda, with gear and with trap.
+cdda vdda 0 100n
 
 * reference through its pins, decoupled off chip, and the ladder for VCM
 [ngspice::board_reference $ramp]
