@@ -93,15 +93,28 @@ set log [model::simulate settling [modeldecks::settling $header $netlist $root $
 lassign [modelfit::line $log settling_cm 3] x1_cm x2_cm vcm
 puts "model: before the step x1 sits at [format %.4f $x1_cm] V, x2 at [format %.4f $x2_cm] V, vcm at [format %.4f $vcm] V"
 set rows [modelfit::read_columns [file join settling steps.txt] 3]
-set half [expr {[ngspice::env SIGNOFF_VDD] / 2.0}]
-set rise [lindex [modelfit::crossings $rows 3 $half 1] end]
-set fall [lindex [modelfit::crossings $rows 3 $half -1] end]
+set vdd [ngspice::env SIGNOFF_VDD]
+set rise [lindex [modelfit::crossings $rows 3 [expr {$vdd / 2}] 1] end]
+set fall [lindex [modelfit::crossings $rows 3 [expr {$vdd / 2}] -1] end]
 if {$rise eq {} || $fall eq {} || $fall <= $rise} { error "no whole phase 2 in the settling run" }
 set phase2 [expr {$fall - $rise}]
-set int1 [modelfit::settling $rows 1 $rise $fall 1e-9]
-set int2 [modelfit::settling $rows 2 $rise $fall 1e-9]
+
+# End the fits where ph2 starts to fall, because the opening switches kick both outputs.
+set edge [lindex [modelfit::crossings $rows 3 [expr {0.9 * $vdd}] -1] end]
+if {$edge eq {} || $edge <= $rise || $edge > $fall} { error "no falling edge of ph2 in the settling run" }
+set int1 [modelfit::settling $rows 1 $rise $edge 1e-9]
+set int2 [modelfit::settling $rows 2 $rise $edge 1e-9]
+
+# A first integrator that still slews at the end of phase 2 shows no linear tail, so its tau
+# then comes from the loop crossing of the amplifier run, 1/(2 pi f_c).
+if {[dict get $int2 tau] eq {}} { error "the second integrator shows no settling tail in phase 2" }
+if {![dict get $int1 settled]} {
+    puts "model: int1 shows no linear tail in phase 2, so its tau comes from the loop crossing"
+    dict set int1 tau [expr {1.0 / (2 * $model::pi * $crossing_hz)}]
+}
 foreach name {int1 int2} {
-    puts "model: $name step [format %.4f [dict get [set $name] step]] V in phase 2"
+    puts "model: $name step [format %.4f [dict get [set $name] step]] V in phase 2,\
+          [expr {[dict get [set $name] settled] ? "settled within 0.2%" : "tail fitted from three points"}]"
 }
 
 # comparator trip points

@@ -118,8 +118,10 @@ check "unsettled tail: slew 10 V/us" {[within [dict get $result slew] 10e6 0.02]
 check "unsettled tail is flagged" {![dict get $result settled]}
 check "settled tail is flagged" {[dict get [modelfit::settling [waveform 0.3 10e6 20e-9 0] 2 0 200e-9 1e-9] settled]}
 set ramp {}
-for {set i 0} {$i <= 200} {incr i} { lappend ramp [list [expr {$i * 1e-9}] 0.0 [expr {$i * 1e-3}]] }
-check "a ramp that never settles fails" {[fails {modelfit::settling $ramp 2 0 200e-9 1e-9]}]}
+for {set i 0} {$i <= 200} {incr i} { lappend ramp [list [expr {$i * 1e-9}] 0.0 [expr {$i * 1e-3 + $i * $i * 1e-6}]] }
+set result [modelfit::settling $ramp 2 0 200e-9 1e-9]
+check "a ramp that never settles has no tau" {[dict get $result tau] eq {} && ![dict get $result settled]}
+check "the ramp's slope is its slew" {[within [dict get $result slew] 1.36e6 0.02]}
 check "flat window fails" {[fails {modelfit::settling [waveform 0.0 10e6 40e-9 0] 2 0 100e-9 1e-9]}]}
 
 # crossings of a triangle

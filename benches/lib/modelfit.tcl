@@ -188,7 +188,8 @@ proc modelfit::value_at {window t} {
 # from the times at which the error last exceeds 5% and 0.2% (a ratio of 25 for a first-order
 # tail).
 # A tail that does not gets tau and its asymptote from three equally spaced points over the
-# last 40% of the window. The slew is the fastest slope between 10% and 90% of the step over
+# last 40% of the window, and a tail that is no decaying exponential gets an empty tau, which
+# the caller must handle. The slew is the fastest slope between 10% and 90% of the step over
 # span seconds; the 10% floor keeps out the DAC edge's kick and the feedthrough at the start.
 proc modelfit::settling {rows col start end span} {
     set window [lmap row $rows {
@@ -220,10 +221,13 @@ proc modelfit::settling {rows col start end span} {
         set v3 $final
         set d1 [expr {$v1 - $v2}]
         set d2 [expr {$v2 - $v3}]
-        if {$d1 * $d2 <= 0 || abs($d2) >= abs($d1)} { error "the tail is no decaying exponential" }
-        set tau [expr {$h / log($d1 / $d2)}]
-        set final [expr {$v3 - $d2 * $d2 / ($d1 - $d2)}]
-        set step [expr {$final - $first}]
+        if {$d1 * $d2 > 0 && abs($d2) < abs($d1)} {
+            set tau [expr {$h / log($d1 / $d2)}]
+            set final [expr {$v3 - $d2 * $d2 / ($d1 - $d2)}]
+            set step [expr {$final - $first}]
+        } else {
+            set tau {}
+        }
     }
 
     # fastest slope inside the 10% to 90% span, over span seconds so that no single sample sets it
