@@ -93,6 +93,7 @@ test:
 	tclsh tests/test_trimsweep.tcl
 	tclsh tests/test_trimrun.tcl
 	tclsh tests/test_ngspice.tcl
+	tclsh tests/test_settle.tcl
 	tclsh tests/test_modelfit.tcl
 
 # what CI runs

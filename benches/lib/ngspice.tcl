@@ -20,6 +20,12 @@ proc ngspice::run {deck_text} {
     set log [read $f]
     close $f
     if {$status} { error "ngspice failed: $message" }
+    return [check $log]
+}
+
+# return a log unless it holds an error, a fatal message, an aborted run, a failed measurement
+# or a step-size stop
+proc ngspice::check {log} {
     if {[regexp -line {^.*(Error|error:|Fatal|aborted|Timestep too small|failed).*$} $log line]} {
         error "ngspice reported: $line"
     }
