@@ -9,10 +9,9 @@ namespace eval trimrun {
     variable sweep_delay 500e-9
     variable average 50e-9
     variable early 100e-9
-    # A 20 ns step cap gave the 64 offsets of a 5 ns cap within 0.1 uV and the own offsets
-    # within 1.2 uV (trap, tt), and it saves most of the time points of the idle start and
-    # the sweep.
-    variable step_max 20e-9
+    # Keep the 5 ns step cap. A 20 ns cap gave the same figures within 1.2 uV in a fifth less
+    # time, but stopped most runs with a timestep too small at a CLKA edge.
+    variable step_max 5e-9
     variable settled_max 0.005
 }
 
@@ -96,8 +95,7 @@ proc trimrun::deck {header netlist root integrator {clkgen 1}} {
 .option optran 0 0 0
 
 * KLU gave the same own offsets as Sparse within 0.2 uV at tt, in about four fifths of the time.
-* Keep gear. Trap ran about a fifth faster but stopped once at a CLKA edge with a timestep too
-* small at vdda.
+* Keep gear. Trap ran about a fifth faster but stopped at a CLKA edge with a timestep too small.
 .option klu
 
 * supplies ramp from zero
@@ -106,8 +104,7 @@ rdda vdda_s vdda 0.5
 vddd_src vddd_s 0 pwl 0 0 $ramp {vddd}
 rddd vddd_s vddd 0.5
 
-* Decouple vdda on the board. Without it the clock generator's edges through the 0.5 ohm feed
-* stopped 10 of 12 runs with a timestep too small at vdda, with gear and with trap.
+* board decoupling
 cdda vdda 0 100n
 
 * reference through its pins, decoupled off chip, and the ladder for VCM
