@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] lib trimrun.tcl]
 
 namespace eval model {
     variable seed 1
+    variable comp_steps 12
     variable pi 3.141592653589793
 }
 
@@ -118,7 +119,7 @@ foreach name {int1 int2} {
 }
 
 # comparator trip points
-set log [model::simulate comparators [modeldecks::comparators $header $netlist $root 12]]
+set log [model::simulate comparators [modeldecks::comparators $header $netlist $root $model::comp_steps]]
 set vref_comp [lindex [modelfit::line $log comparator_vref 1] 0]
 set trips [modelfit::trips $log]
 dict for {run trip} $trips {
@@ -180,6 +181,7 @@ set middle [lindex [lsort -real -index 1 [lmap out $gain_out gain $gain_db {list
 model::figure gain_0_db $middle %.2f
 model::figure comp_hysteresis_h_v [dict get $upper hysteresis]
 model::figure comp_hysteresis_l_v [dict get $lower hysteresis]
+model::figure comp_resolution_v [expr {0.08 / 2 ** $model::comp_steps}]
 model::figure lsb_mv [expr {abs([trimsweep::mean_step $offsets])}] %.4f
 model::figure untrimmed_mv [lindex $offsets 32] %.4f
 model::figure loop_crossing_hz $crossing_hz
@@ -202,7 +204,7 @@ foreach {name flag} {sndr_db {} sndr_ideal_db +ideal} {
     set log [model::run_model cendel_mod.vvp +params=params.txt +mode=sine +seed=$model::seed \
                  +out=$record {*}$flag]
     foreach line [split $log \n] {
-        if {[regexp {^model (x1_max_v|x2_max_v|sine|levels)} $line]} { puts "model: $line" }
+        if {[regexp {^model (x1_max_v|x2_max_v|sine|levels)} $line]} { puts $line }
     }
     if {[catch {exec python3 [file join $root model sndr.py] $record 2>@1} result]} {
         error "sndr.py failed: $result"
