@@ -11,6 +11,16 @@ set first [expr {int([wholechip::release_cycle]) + 4}]
 set stop [wholechip::edge [expr {$first + 2 * $m + 2}]]
 set probes {v(qh) v(ql) v(intrst) i(vdda_src) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
 
+# Measure the model's parameters at this corner in a child process beside the whole circuit,
+# with the model bench's own block simulations.
+file mkdir model
+set model_dir [file join [pwd] model]
+set signoff_dir $::env(SIGNOFF_DIR)
+set ::env(SIGNOFF_DIR) $model_dir
+set params_pipe [open |[list sh -c "cd '$root' && exec tclsh benches/model.tcl params > '[file join $model_dir params.log]' 2>&1"] r]
+set ::env(SIGNOFF_DIR) $signoff_dir
+puts "mod_tt: the model's parameters are being measured in $model_dir"
+
 puts "mod_tt: 0.3 V DC, code 32, corner [ngspice::env SIGNOFF_CORNER]"
 wholechip::run [wholechip::deck "cendel mod_tt" $root 0.3 1 32 "" $stop $probes]
 set rows [measure::read_wrdata out.txt [llength $probes]]
@@ -53,3 +63,28 @@ puts "sinc2_count = $count"
 puts "dc_value_mv = [format %.4f $value_mv]"
 puts "dc_error_mv = [format %.4f [expr {abs($value_mv - 300.0)}]]"
 puts "iavdd_ua = [format %.2f $iavdd_ua]"
+
+# run the model from the same reset state, code and input
+read $params_pipe
+if {[catch {close $params_pipe} message]} {
+    error "the model's parameter run failed ($message); see [file join $model_dir params.log]"
+}
+set params [file join $model_dir params.txt]
+if {![file exists $params]} { error "the parameter run wrote no $params" }
+set sources [list [file join $root rtl cendel_cal.sv] [file join $root model cendel_mod.sv]]
+if {[catch {exec iverilog -g2012 -o [file join $model_dir cendel_mod.vvp] {*}$sources 2>@1} message]} {
+    error "iverilog failed: $message"
+}
+set release_ns [expr {1e9 * ($wholechip::release_time - $wholechip::clock_start)}]
+set record [file join $model_dir dc.txt]
+if {[catch {exec vvp -n [file join $model_dir cendel_mod.vvp] +params=$params +mode=dc +code=32 +vin=0.3 \
+                +release_ns=$release_ns +cycles=[expr {$first + 2 * $m + 2}] +out=$record +seed=1 2>@1} log]} {
+    error "the model failed: $log"
+}
+if {[regexp -line {^model error.*$} $log line]} { error $line }
+lassign [measure::model_window [measure::read_model_cycles $record] [expr {2 * $m - 1}]] model_start model_symbols
+set model_mv [measure::sinc2_mv [measure::sinc2_count $model_symbols $m] $m $vref_mv]
+puts "mod_tt: the model's int_rst is low from cycle $model_start, the transistors' from cycle $start"
+
+puts "model_dc_value_mv = [format %.4f $model_mv]"
+puts "agree_mv = [format %.4f [expr {abs($model_mv - $value_mv)}]]"

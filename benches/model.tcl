@@ -188,6 +188,12 @@ model::figure loop_crossing_hz $crossing_hz
 model::figure unity_hz $unity_hz
 model::figure beta $beta %.4f
 
+# stop here when only the parameters were asked for (mod_tt's agreement)
+if {[lindex $argv 0] eq "params"} {
+    puts "model: parameters only"
+    exit 0
+}
+
 # model: calibration, then the -6 dBFS record with and without its errors
 set sources [list [file join $root rtl cendel_cal.sv] [file join $root model cendel_mod.sv]]
 if {[catch {exec iverilog -g2012 -o cendel_mod.vvp {*}$sources 2>@1} message]} {

@@ -80,4 +80,36 @@ check "falling side too" {[measure::settled_index [lmap v $ramp {expr {2.0 - $v}
 check "late step is not settled" {[measure::settled_index {1 1 1 1 1 1 1 1 1 2 2 2} 0.1] == -1}
 check "too few values fail" {[fails {measure::settled_index {1 1 1} 0.1}]}
 
+# the model's dc record: reset for 3 cycles, then +1, 0, -1, 0 repeating
+puts "reading a model record"
+set work [file join [file dirname [info script]] .. build tests measure]
+file mkdir $work
+set record [file join $work model_dc.txt]
+set f [open $record w]
+for {set n 0} {$n < 11} {incr n} {
+    set rst [expr {$n < 3}]
+    set pattern [lindex {{1 1} {0 1} {0 0} {0 1}} [expr {$n % 4}]]
+    puts $f "$n $rst [lindex $pattern 0] [lindex $pattern 1] 0.1 -0.2"
+}
+close $f
+set cycles [measure::read_model_cycles $record]
+lassign [measure::model_window $cycles 4] start symbols
+check "model window starts where int_rst falls" {$start == 3}
+check "model symbols in order" {$symbols eq {0 1 0 -1}}
+check "model window past the end fails" {[fails {measure::model_window $cycles 9}]}
+check "missing model record fails" {[fails {measure::read_model_cycles [file join $work none.txt]}]}
+set f [open $record a]
+puts $f "11 0 2 1 0.1 -0.2"
+close $f
+check "garbled model bit fails" {[fails {measure::read_model_cycles $record}]}
+set f [open $record w]
+puts $f "0 1 0 1 0.1 -0.2\n2 1 0 1 0.1 -0.2"
+close $f
+check "model cycle out of order fails" {[fails {measure::read_model_cycles $record}]}
+set f [open $record w]
+puts $f "0 1 0 1 0.1"
+close $f
+check "short model line fails" {[fails {measure::read_model_cycles $record}]}
+check "reset throughout fails" {[fails {measure::model_window [dict create 0 {1 0} 1 {1 0}] 1}]}
+
 report

@@ -120,3 +120,45 @@ proc measure::settled_index {values band} {
     if {$index > $n - 6} { return -1 }
     return $index
 }
+
+# read the model's dc record, one line a cycle "cycle int_rst qh ql x1 x2"; returns a dict of
+# cycle to {int_rst level}, with cycles counted from zero and each one once, in order
+proc measure::read_model_cycles {path} {
+    if {![file exists $path]} { error "missing model record $path" }
+    set f [open $path]
+    set cycles [dict create]
+    set expected 0
+    while {[gets $f line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 6} { close $f; error "garbled line in $path: $line" }
+        lassign $fields cycle int_rst qh ql x1 x2
+        foreach bit [list $int_rst $qh $ql] {
+            if {$bit ne "0" && $bit ne "1"} { close $f; error "garbled bit in $path: $line" }
+        }
+        foreach value [list $x1 $x2] {
+            if {![string is double -strict $value]} { close $f; error "garbled value in $path: $line" }
+        }
+        if {$cycle ne $expected} { close $f; error "cycle $cycle out of order in $path, expected $expected" }
+        dict set cycles $cycle [list $int_rst [level $qh $ql]]
+        incr expected
+    }
+    close $f
+    if {[dict size $cycles] == 0} { error "no cycles in $path" }
+    return $cycles
+}
+
+# first cycle from which int_rst is low, and the symbols of the count cycles from there
+proc measure::model_window {cycles count} {
+    set start -1
+    dict for {cycle record} $cycles {
+        if {[lindex $record 0] == 0} { set start $cycle; break }
+    }
+    if {$start < 0} { error "int_rst never fell in the model record" }
+    set symbols {}
+    for {set n $start} {$n < $start + $count} {incr n} {
+        if {![dict exists $cycles $n]} { error "the model record ends before cycle $n" }
+        lappend symbols [lindex [dict get $cycles $n] 1]
+    }
+    return [list $start $symbols]
+}
