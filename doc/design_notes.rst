@@ -465,8 +465,8 @@ int_rst for 30 cycles at code 24 and reads x1, which is the offset beside u ther
 level-0 cycles and one +1/-1 pair with the inputs shorted, and does the same at code 40 after a
 4-cycle hold. The drift of x1 per cycle, divided by a1, is fitted against the amplifier's offset at
 the two codes, which gives g and the own offset of each level. Second, the 64-code sweep as before.
-Third, rtl/cendel_cal.sv runs in Icarus on benches/cal_loop.sv, the architecture's second-order
-loop with the sweep's offsets times g entering beside u and the three own offsets as errors of the
+Third, rtl/cendel_cal.sv runs in Icarus on the architecture's second-order loop (now the
+modulator model, model/cendel_mod.sv, ideal except the trim transfer) with the sweep's offsets times g entering beside u and the three own offsets as errors of the
 first DAC's levels, from reset through cal_done. residual_mv is the amplifier's DC offset at the
 chosen code.
 
@@ -760,3 +760,127 @@ the end of phase 2 (scratch deck, three corners), a thin margin of the clock gen
 repair does not change. In the clean-clone run of commit 0e587d3, on the extracted amplifier and
 trim DAC at ss_cold, x1 went from -150 mV to +48 mV before settling at -600 mV, and t_settle_ns was
 89.2, slower than the 78.9 ns before the repair but inside its 150 ns.
+
+Trim bench from one mismatch draw
+---------------------------------
+
+The own offset and the 64 offsets against code now come from one ngspice run on the same instances
+(benches/lib/trimrun.tcl), with the phases from cendel_clkgen driven through CLKA (50 ohm, 2 ns
+edges, 1 pF of pad load). CLKA idles low until 16 us, then runs the 30 cycles of the own-offset
+plan (first hold 8 cycles, level-0 windows 4 cycles, one +1/-1 pair at codes 24 and 40), and then
+stays low, so phase 2 holds while int_rst is asserted and the codes 0 to 63 are stepped at 500 ns
+each. The trim DAC sits inside cendel_int, where ngspice cannot place a meter, so the run writes a
+copy of the integrator with 0 V meters on the DAC and fails if the DAC's instance line changes.
+
+Failures met on the way:
+
+- The hold reading followed the board reference, which settles with a 2 us time constant (20 ohm
+  and 100 nF), by about 5 uV of offset a millivolt at code 24. That had made the first 30-cycle
+  hold necessary, and the hold still disagreed with the sweep by 13 uV. With CLKA idle until 16 us,
+  an 8-cycle hold settles to 0.2 uV, and the hold and the sweep agree within 6.3 uV.
+- With a 20 ns step cap, 10 of 12 samples with gear, and 5 of 5 with 100 nF on vdda, stopped with a
+  timestep too small at vdda at a CLKA edge. The run is back at a 5 ns cap with gear, and none of
+  15 samples stalled. The 100 nF of board decoupling on vdda stays.
+- A clocked cycle costs about 430 time points, about 370 of them in the 6 ns after each CLKA edge,
+  which is the clock generator's gate cascade. A sample therefore takes 6.1 to 7.1 minutes under
+  load (three samples side by side, load about 8), against 4.2 minutes for the two runs with bench
+  phases. The bench's time-out is 18 minutes.
+
+In ``signoff sim signoff/cendel.toml trim --corner tt,ss_cold,ff_hot --samples 5 -j 3`` (extracted
+amplifier and trim DAC, the rest schematic) every sample met every trim row: step_max_mv at most
+0.732 (ss_cold, sample 4), reach at least 20.95 mV (ff_hot, sample 2), residual_mv at most 0.474 mV
+(tt, sample 4), g 1.053 to 1.067, cmfb moved by at most 0.03 mV over the sweep.
+
+Model and its parameters
+------------------------
+
+The model bench simulates the blocks at its corner (the first amplifier's gain curve, loop and
+.noise with cmfb held, a phase-2 step of each integrator with cendel_clkgen, both comparators' trip
+points, and the trim run beside them) and writes them as the parameters of model/cendel_mod.sv.
+Failures met on the way:
+
+- Icarus 13 compiles a case statement on strings but matches the wrong item at run time, takes the
+  string literal for a carriage return as a plain r, and reads 1.0e-0x3 as 1 in $sscanf. The model
+  compares strings with if chains, splits its parameter lines on byte codes, and checks every
+  number token itself.
+- A fixed four-step solve of the charge balance left 50 uV on x2 at 20 dB of gain, which the
+  closed-form test caught. The model iterates to 1e-12 V and stops with an error if it does not
+  converge.
+- The operating point of the integrators with the clock generator and the comparators did not
+  converge. The step deck ramps from zero with uic and holds both cmfb nodes through 10 kohm at the
+  first amplifier's settled value for 3.5 cycles, and takes the step at cycle 8.
+- Behind a bare 1 kohm source, the comparators' kickback moved their trip points by about 60 mV.
+  x2 is loaded with 1 pF a side, an estimate of the second amplifier's output that is not
+  simulated.
+- ngspice control vectors made outside the const plot are lost after each analysis, so the
+  comparator bisection read the wrong comparator until every loop name lived in const. The same
+  trap struck the second amplifier's margins in ota_ac.
+- The falling ph2 kicks both integrator outputs, so the step fits end at its 90% point and take the
+  slew between 10% and 90% of the step.
+
+The ideal loop gives 90.9 to 93.8 dB at -6 dBFS with a Hann window, and the model with the
+measured parameters 83.24 dB at tt, 84.14 dB at ss_cold and 80.22 dB at ff_hot (model bench,
+``signoff sim ... model``, extracted amplifier and trim DAC, the rest schematic). The flicker term
+of .noise sets these figures, so the 84 dB stretch is missed at tt and ff_hot.
+
+The circuit fault sizes the first amplifier's bias sink for a fifth of its current. On a patched
+copy at ss_cold the loop crossing fell from 16.5 to 4.5 MHz and the first integrator still slewed
+at the end of phase 2. The trim run's own settling check then stopped the model bench ("x1 still
+moved 29.83 uV at the end of an int_rst hold"), so the sndr row got no value rather than a low one.
+A hand-made model run with the faulted amplifier's figures and the clean trim figures gave 52.3 dB.
+
+Second amplifier in ota_ac
+--------------------------
+
+ota_ac now holds both amplifiers in one deck: the second in its integrator (Cs2 and Cd2 on one top
+plate, Ci2 = 0.5 pF), with both comparators and the ladder on its outputs and no trim current, at
+the 1.65 V input common mode that its virtual ground sits at. The first run at ss_cold failed every
+operating point of the first amplifier's cmfb search, because the second amplifier's hold still
+sat at its 2.5 V start value and its own operating point failed, which fails the whole op. Each
+cmfb is now held at its settled average before either search starts. ``signoff sim ... ota_ac``
+(extracted amplifiers, the rest schematic) gave pm_dm_deg 73.6, 74.8 and 70.1 deg and pm_cm_deg
+89.9, 91.9 and 87.4 deg at tt, ss_cold and ff_hot, the second amplifier's least 73.6, 74.8 and
+70.4 deg (differential) and 90.2, 92.2 and 87.7 deg (common mode). The bench takes 7.5 to
+10 minutes a corner under load, twice its time with one amplifier.
+
+Whole-circuit speed, second round
+---------------------------------
+
+Looser step control was tried again on the 40-cycle tt run of the speed table (scratch decks,
+release at cycle 6.25, extracted amplifier and trim DAC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time for 40 cycles
+     - Result
+   * - trap, as in the decks
+     - 424 s, 30,062 time points
+     - reference
+   * - trap, chgtol 1e-13
+     - 254 s, 18,927 time points
+     - equal symbols, x1 within 10 uV, x2 within 78 uV
+   * - trap, chgtol 1e-12
+     - stopped
+     - timestep too small at vdda in cycle 36
+   * - gear, chgtol 1e-13
+     - 328 s
+     - equal symbols, x1 within 11 uV, x2 within 0.22 mV
+
+chgtol 1e-13 with trap then went into the six mod_run decks (tt, ss_cold and ff_hot, two samples
+each), and two of them stopped with a timestep too small at a falling clock edge (tt sample 1 in
+cycle 70, ff_hot sample 2 in cycle 89). With gear and chgtol 1e-13 the settle deck stopped in the
+supply ramp with trouble at vdda. Neither xmu 0.45 with trap nor 100 nF of board decoupling on vdda
+and vddd carried the two stalled decks past their stops. The decks therefore stay at trap and the
+default chgtol, and a whole-circuit cycle still costs about 8 s under CI's load. The time points
+sit in the clock generator's gate cascade after each CLKA edge, so fewer gate stages there remain
+the way to a faster run.
+
+settle's two input common modes now run as two ngspice processes side by side from a command
+bench, which gave the same figures at ss_cold (89.159 and 85.732 ns) in 5.7 instead of 15 minutes.
+A shorter lead-in was tried and not kept: with the step in cycle 8 or 14 instead of 20, t_settle_ns
+came out 3.4 or 0.8 ns lower at ss_cold, so something still settles over the first 20 cycles.
+make check now starts the cendel sign-off first and runs the two drawn cells' configurations
+beside it.
+

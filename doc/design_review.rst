@@ -184,3 +184,47 @@ Cases from the second review of the plan
      - trim prints residual_mv (the row), total_mv, g, own_zero_mv, own_plus_mv, own_minus_mv,
        cal_code and cal_cycles_loop. The own offset reached 0.31 mV in one sample, over its 0.1 mV
        budget, and calibration leaves it in residual_mv (design notes).
+
+Cases from the review of the drawn core
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The own offset and the 64 offsets against code came from two ngspice runs, so
+       residual_offset mixed two mismatch draws of one sample.
+     - moderate
+     - One run on the same instances: the own-offset plan, then int_rst held with the clock
+       stopped and the codes stepped, x1 read in the hold (benches/lib/trimrun.tcl).
+     - trim at every corner and sample. The hold and the sweep agree within 6.3 uV at codes 24
+       and 40 over 15 samples (design notes, trim bench from one mismatch draw).
+   * - M2
+     - The own-offset deck drove the integrator from bench phases with tt timing at every corner.
+     - moderate
+     - The trim run takes its phases from cendel_clkgen with CLKA through its pin.
+     - trim at tt, ss_cold and ff_hot, five samples each, every row met.
+   * - M3
+     - T_RST rests on a trst run made before the drawn cells and the resized bias.
+     - minor
+     - Not repaired yet: trst on the current cells at ss_cold and the two ss crossings.
+     - make trst, with the logic's bench in the next work.
+   * - M4
+     - ota_dc and ota_gain bisect the cmfb hold within 50 mV without checking for a failed op or a
+       missed bracket.
+     - minor
+     - Not repaired yet: ota_ac's 2 mV bracket and its miss checks.
+     - ota_dc and ota_gain at the crossings, in the next work.
+   * - M5
+     - No bench showed the second integrator's amplifier stable.
+     - moderate
+     - ota_ac holds the second amplifier too, with both comparators and the ladder on its outputs
+       and no trim current, in phase 2, hold and reset.
+     - ota_ac's pm_dm_deg and pm_cm_deg are the least over both amplifiers and print the second
+       amplifier's own least (pm_dm_second_deg, pm_cm_second_deg).
