@@ -75,6 +75,8 @@ that everything that failed is listed in signoff/pending.
 | `make ota_layout` | draws cendel_ota and cendel_trimdac in Magic (build/layout/) |
 | `make sim_netlists` | extracts both drawn cells and merges their fingers and resistor bars for the whole-circuit runs (build/sim/) |
 | `make trst` | the minimum reset time at ss_cold |
+| `make model` | the model bench at tt, ss_cold and ff_hot: block simulations, the model's parameters, calibration and the -6 dBFS record |
+| `make sndr` | the SNDR at each corner and the spectrum plot doc/cendel_spectrum.png |
 | `make mc` | the trim bench over 30 mismatch samples at tt, and the spread of its rows |
 | `make crossings` | each block's shortest bench at the four crossing corners of benches/crossings.toml |
 | `make check` | what CI runs: the logic and layouts built from source, the tests, and `signoff run` on every configuration in signoff/ |
@@ -92,6 +94,7 @@ benches release reset at exactly T_RST.
 | cells/top/ | the parents cendel_int (both integrators), cendel_quant and cendel_core |
 | benches/ | ngspice decks and the Tcl command benches; benches/lib holds the whole-circuit deck and the measurements |
 | rtl/ | cendel_cal.sv, the calibration logic |
+| model/ | cendel_mod.sv, the real-number model of the modulator in Icarus, and sndr.py, the in-band SNDR of a bitstream (Python with numpy, and matplotlib for the plot) |
 | layout/ | the Magic scripts of the drawn cells, the PNG generator (layout_png.py CELL WIDTH), and the netlist reduction |
 | signoff/ | the configurations (cendel, and one for each drawn cell), the copy of the locked limits, and pending |
 | doc/ | design review, design notes, and layout plots |
