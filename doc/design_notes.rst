@@ -884,3 +884,13 @@ came out 3.4 or 0.8 ns lower at ss_cold, so something still settles over the fir
 make check now starts the cendel sign-off first and runs the two drawn cells' configurations
 beside it.
 
+The clean-clone ``.ci/run`` of commit 2778aec (21:03 to 22:05 on 8 cores, empty HOME) ended SIGNOFF
+OPEN with exit 0 in 62 minutes, over the 50 minutes that CI aims at. The cendel sign-off started
+at 21:06; its spec benches ended at about 21:58 and its faults took 7 minutes more. mod_run took 37
+to 39 minutes a run (256 cycles, 8.7 to 9.1 s a cycle at tt and the other corners, eight runs or
+more side by side), mod_tt 35 minutes with the model's parameter run beside it, a trim sample about
+6 minutes, the model bench 6.4 to 9.1 minutes a corner, ota_ac 7 to 8 minutes a corner and settle
+about 6 minutes. The run used roughly 450 of its 500 core-minutes, about half of them in the seven
+whole-circuit runs, so a faster whole-circuit cycle and a cheaper trim sample are what remain to
+fit 50 minutes. mod_run's time-out is now 100 minutes, 2.5 times its longest run there.
+
