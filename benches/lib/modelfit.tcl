@@ -1,4 +1,5 @@
 # cendel model bench measurements
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval modelfit {}
 
@@ -125,26 +126,14 @@ proc modelfit::contribution {log pattern} {
     return $sum
 }
 
-# read a wrdata file of several vectors on one scale: time then the values
+# read a wrdata file of several vectors on one scale: time then the values, none of them NaN
 proc modelfit::read_columns {path count} {
-    if {![file exists $path]} { error "missing simulation output $path" }
-    set f [open $path]
-    set rows {}
-    while {[gets $f line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 2 * $count} { close $f; error "garbled line in $path: $line" }
-        set row [list [lindex $fields 0]]
-        foreach {t value} $fields {
-            if {![string is double -strict $value] || $value != $value} {
-                close $f
-                error "garbled value in $path: $line"
-            }
-            lappend row $value
+    set rows [measure::read_wrdata $path $count]
+    foreach row $rows {
+        foreach value [lrange $row 1 end] {
+            if {$value != $value} { error "garbled value in $path: $row" }
         }
-        lappend rows $row
     }
-    close $f
     if {[llength $rows] < 10} { error "too few samples in $path" }
     return $rows
 }
