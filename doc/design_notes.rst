@@ -823,11 +823,23 @@ measured parameters 83.24 dB at tt, 84.14 dB at ss_cold and 80.22 dB at ff_hot (
 ``signoff sim ... model``, extracted amplifier and trim DAC, the rest schematic). The flicker term
 of .noise sets these figures, so the 84 dB stretch is missed at tt and ff_hot.
 
-The circuit fault sizes the first amplifier's bias sink for a fifth of its current. On a patched
-copy at ss_cold the loop crossing fell from 16.5 to 4.5 MHz and the first integrator still slewed
-at the end of phase 2. The trim run's own settling check then stopped the model bench ("x1 still
-moved 29.83 uV at the end of an int_rst hold"), so the sndr row got no value rather than a low one.
-A hand-made model run with the faulted amplifier's figures and the clean trim figures gave 52.3 dB.
+The first circuit fault tried sized the first amplifier's bias sink for a fifth of its current. On
+a patched copy at ss_cold the loop crossing fell from 16.5 to 4.5 MHz and the first integrator still
+slewed at the end of phase 2. The trim run's own settling check then stopped the model bench ("x1
+still moved 29.83 uV at the end of an int_rst hold"), so the sndr row got no value rather than a
+low one, and the sink at 0.3 of its current and the second amplifier's sink at a tenth did the same.
+The model itself is hardly moved by a milder slip: with CI's tt parameters and the first
+integrator's slew cut tenfold it still gave 83.2 dB, and only at a twentieth 54 dB.
+
+Model runs on CI's parameter files with one figure changed at a time showed that sndr follows how
+well DAC levels +1 and -1 mirror each other about level 0 (own_plus moved by 3 mV gave 74.7 dB at
+tt), the flicker noise, and the slew cliff, while gain, tau, white noise, comparator offsets and
+vref hardly move it. The fault is therefore tests/faults/dac_plus_pmos_missing.patch, which deletes
+the PMOS of the p side's level +1 pass gate in cendel_dac. At ss_cold the NMOS alone then has only
+0.75 V of gate drive at refp, the plate stops short of it, and the own offset at level +1 reads
+238.8 mV instead of -1.7 mV. The model bench ran to the end on a patched copy at all three corners
+(``signoff sim ... model``): sndr 36.17 dB at ss_cold, against 82.24 dB at tt and 79.34 dB at
+ff_hot, where the NMOS still gets there.
 
 Second amplifier in ota_ac
 --------------------------
