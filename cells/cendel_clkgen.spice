@@ -74,8 +74,8 @@ xmn_db2 ph2db r2 vssa vssa sg13_hv_nmos w=4u l=0.45u ng=2 as=0 ; drives about 0.
 xmp_db2 ph2db r2 vdda vdda sg13_hv_pmos w=8u l=0.4u ng=4 as=0 ; 2x for equal edges
 
 * strobe while ph1 and ph1d are both high
-xmn_st1 strb ph1b vssa vssa sg13_hv_nmos w=3u l=0.45u ng=1 as=0 ; drives two comparator clocks
-xmn_st2 strb ph1db vssa vssa sg13_hv_nmos w=3u l=0.45u ng=1 as=0 ; drives two comparator clocks
+xmn_st1 strb ph1b vssa vssa sg13_hv_nmos w=3.5u l=0.45u ng=1 as=0 ; drives two comparator clocks
+xmn_st2 strb ph1db vssa vssa sg13_hv_nmos w=3.5u l=0.45u ng=1 as=0 ; drives two comparator clocks
 xmp_st1 strb_s ph1b vdda vdda sg13_hv_pmos w=12u l=0.4u ng=6 as=0 ; 4x for two in series
 xmp_st2 strb ph1db strb_s vdda sg13_hv_pmos w=12u l=0.4u ng=6 as=0 ; 4x for two in series
 
