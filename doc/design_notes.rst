@@ -906,3 +906,62 @@ about 6 minutes. The run used roughly 450 of its 500 core-minutes, about half of
 whole-circuit runs, so a faster whole-circuit cycle and a cheaper trim sample are what remain to
 fit 50 minutes. mod_run's time-out is now 100 minutes, 2.5 times its longest run there.
 
+Whole-circuit speed, third round
+--------------------------------
+
+A profile of a tt mod_run deck (``perf`` over the first 16 cycles) put about 70% of the time in
+the PSP model's evaluation and its maths library, so a run costs in proportion to MOS devices,
+Newton iterations and time points. A 50-cycle stretch of the same deck took 25,592 accepted and
+9,118 rejected time points at 3.6 iterations a point. ``itl4=30`` changed neither count, so the
+rejections come from the truncation error and not from Newton. About 390 of the 482 points a
+cycle fall within 8 ns after the two CLKA edges.
+
+Solver settings tried on that deck and on the two decks that had stalled with chgtol 1e-13:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - result
+   * - trtol 10
+     - 11% less time over 50 cycles, x1 within 1.3 uV; not run long enough to judge stalls, so not kept
+   * - CLKA and CLKD from a smooth (logistic) edge with no breakpoints
+     - stopped with a timestep too small at the first rising edge
+   * - chgtol 1e-13 with Sparse in place of KLU
+     - both earlier stalls ran past, but in the six mod_run decks ff_hot sample 1 stopped in cycle
+       75.5 (falling edge) and ss_cold sample 2 in cycle 78 (rising edge, trouble at vdda)
+
+The stalls therefore come with the larger steps at the clock edges and not with the solver's
+matrix package, and the decks keep trap, KLU and the default chgtol. The trim sweep was also tried
+as 64 operating points after the clocked part, with both amplifiers' cmfb held through 1 Tohm at
+their settled values; the operating points needed gmin stepping and gave 2.7 uV at every code
+instead of about -22 mV at code 0, so the sweep stays a transient.
+
+ota_ac's clocked settling run now has a 5 ns step cap in place of 1 ns. At tt, ss_cold and ff_hot
+it gave the same margins to 0.001 deg and the settled cmfb within 2 uV, in about 5.2 instead of 7.4
+minutes a corner (``signoff sim ... ota_ac``).
+
+cendel_clkgen was rebuilt with fewer gate stages. Phase 2's request gate takes CLKA from the pin,
+each request gate takes its non-overlap feedback from the other phase's delayed output through a
+long series PMOS instead of a three-gate chain, each four-gate early-to-late delay is one stage
+with a weak pull-up and a squaring inverter, and the strobe is a NOR of ph1b and ph1db. The cell
+went from 78 to 58 MOS. Alone, with 0.4 pF on each phase, it takes 396 time points a cycle against
+439 at tt. The CLKA pulse through 50 ohm and 1 pF takes 137 points a cycle with no cell at all
+(78 from the 5 ns step cap, the rest at the pulse's corners), and each required output event (a
+phase off, the delayed phase off, the other phase on, the strobe) costs about 25 points an edge,
+so the cell has little more to give. Against the previous cell the non-overlap time fell to
+82-83% (1.16 ns at tt, 1.29 ns at ss_cold, 1.16 ns at ff_hot), the early-to-late delays stayed
+within 0.2 ns, the phase high times grew by 0.1 to 0.4 ns and no output edge got slower. settle
+gave 89.08 ns at ss_cold (89.16 ns with the previous cell).
+
+With the new cell the six mod_run decks (``signoff sim ... mod_run`` at tt, ss_cold and ff_hot, two
+samples each, extracted amplifier and trim DAC, six runs side by side with two trim samples for
+the first 8 minutes) all ran their 256 cycles without a stop, in 28 to 30 minutes a run against 37
+to 39 in the last CI, and gave sar_correct 2 and sar_cycles 194.41 in every run. The amplifier's
+offset at code 32 read in the int_rst hold came out about 1 mV higher in every run (for example
+0.17 against -0.88 mV at tt sample 1). The trim bench at ss_cold (two samples) took 5.6 minutes of
+ngspice a sample against 6.3, with residual_mv 0.145 and 0.172, reach 21.86 and 21.30 mV, and
+untrimmed offsets of 3.94 and 2.61 mV against 1.00 and 0.06 mV before. The cell has 20 fewer
+devices, so if the mismatch draws follow the netlist's device order (assumed here, not checked)
+these samples are other draws than before. Whether part of the shift is systematic, from a
+changed charge injection with the new phase timing, was not separated.
