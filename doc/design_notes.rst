@@ -965,3 +965,14 @@ untrimmed offsets of 3.94 and 2.61 mV against 1.00 and 0.06 mV before. The cell 
 devices, so if the mismatch draws follow the netlist's device order (assumed here, not checked)
 these samples are other draws than before. Whether part of the shift is systematic, from a
 changed charge injection with the new phase timing, was not separated.
+
+The clean-clone ``.ci/run`` of commit 6e31c63 (01:42 to 02:32 on 8 cores, empty HOME) ended
+SIGNOFF OPEN with exit 0 in 49.5 minutes; only the logic and flow rows, which are not built yet,
+stayed open. mod_run took 30 to 32 minutes a run (about 7.2 s a cycle, eight runs side by side),
+mod_tt 29 minutes, a trim sample 4 to 5 minutes, the model bench 5 to 8 minutes a corner, ota_ac
+5.4 minutes a corner and settle 4.2 minutes. The cendel spec benches took 43.4 minutes and its
+faults 5.4. Every bench's time-out stays at least 2.5 times its time there (mod_run 100 minutes
+against 32, mod_tt 90 against 29, trim 18 against 5, model 30 against 8, settle 40 against 4.2,
+ota_ac 30 against 5.4). Under the DAC fault sndr fell to 37.06 dB at ss_cold (82.47 at tt, 79.37 at ff_hot), so the
+faults check passed. On a
+machine two times slower the same run would take about 100 minutes, inside CI's 120.

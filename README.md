@@ -27,7 +27,7 @@ with a separate Cd2 = 0.25 pF DAC branch (c2 = 1, b2 = 1/2), so the noise transf
 
 ## Results
 
-Figures from the sign-off run on a clean clone of commit 2778aec (`.ci/run` on 8 cores with an
+Figures from the sign-off run on a clean clone of commit 6e31c63 (`.ci/run` on 8 cores with an
 empty HOME), the worst over the corners (tt, ss_cold, ff_hot) and mismatch samples that each row
 covers. In that run cendel_ota and cendel_trimdac were simulated from their extracted layouts
 (Magic's extraction with fingers and resistor bars merged), and every other cell from its
@@ -41,22 +41,22 @@ is an estimate from .noise.
 | amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.59 dB | ff_hot | schematic with extracted amplifier |
 | phase margin, differential loop, both amplifiers (phase 2, hold, reset) | at least 55 deg | 70.13 deg | ff_hot | schematic with extracted amplifiers |
 | phase margin, CMFB loop, both amplifiers (phase 2, hold, reset) | at least 55 deg | 87.37 deg | ff_hot | schematic with extracted amplifiers |
-| first integrator settling to 0.1% | at most 150 ns | 89.16 ns | ss_cold, 1.75 V input common mode | schematic with extracted amplifier and trim DAC |
-| trim DAC least step (monotonic) | at least 0 mV | 0.660 mV | ff_hot, sample 2 | schematic with extracted amplifier and trim DAC |
-| trim DAC largest step | at most 0.8 mV | 0.732 mV | ss_cold, sample 4 | schematic with extracted amplifier and trim DAC |
-| trim reach below code 32 | at least 20 mV | 21.63 mV | ff_hot, sample 2 | schematic with extracted amplifier and trim DAC |
-| trim reach above code 32 | at least 20 mV | 20.95 mV | ff_hot, sample 2 | schematic with extracted amplifier and trim DAC |
-| residual offset at the code that calibration chooses | at most 1 mV (stretch 0.5 mV) | 0.474 mV | tt, sample 4 | schematic with extracted amplifier and trim DAC, one ngspice run a sample, code chosen on the model |
-| amplifier offset beside the input at code 32, before trim | reported | -1.07 to 1.96 mV | 15 samples | schematic with extracted amplifier and trim DAC |
+| first integrator settling to 0.1% | at most 150 ns | 89.08 ns | ss_cold, 1.75 V input common mode | schematic with extracted amplifier and trim DAC |
+| trim DAC least step (monotonic) | at least 0 mV | 0.668 mV | tt, sample 1 | schematic with extracted amplifier and trim DAC |
+| trim DAC largest step | at most 0.8 mV | 0.741 mV | ss_cold, sample 3 | schematic with extracted amplifier and trim DAC |
+| trim reach below code 32 | at least 20 mV | 21.63 mV | ff_hot, sample 1 | schematic with extracted amplifier and trim DAC |
+| trim reach above code 32 | at least 20 mV | 21.00 mV | ff_hot, sample 1 | schematic with extracted amplifier and trim DAC |
+| residual offset at the code that calibration chooses | at most 1 mV (stretch 0.5 mV) | 0.472 mV | ff_hot, sample 4 | schematic with extracted amplifier and trim DAC, one ngspice run a sample, code chosen on the model |
+| amplifier offset beside the input at code 32, before trim | reported | 0.01 to 4.52 mV | 15 samples | schematic with extracted amplifier and trim DAC |
 | trim reference loop phase margin | at least 55 deg | 70.0 deg | ss_cold | schematic with extracted trim DAC |
 | master bias start-up from its held zero-current state | at most 10 us | 0.436 us | ss_cold | schematic |
 | first two SAR decisions in the right direction | 2 | 2 | all six corner and sample runs | schematic with extracted amplifier and trim DAC |
 | cycles from reset release to the second decision | at most 200 | 194.41 | all six runs | schematic with extracted amplifier and trim DAC |
 | whole-circuit conversion of 0.3 V at tt, error | at most 3 mV | 0.26 mV (code read back 32) | tt | schematic with extracted amplifier and trim DAC |
-| analog supply current while converting | at most 800 uA | 482.5 uA | tt | schematic with extracted amplifier and trim DAC |
-| model against transistors, 0.3 V at tt over 192 cycles | at most 2 mV | 0.39 mV (model 299.87 mV) | tt | model and schematic with extracted amplifier and trim DAC |
+| analog supply current while converting | at most 800 uA | 483.0 uA | tt | schematic with extracted amplifier and trim DAC |
+| model against transistors, 0.3 V at tt over 192 cycles | at most 2 mV | 0.39 mV (model 299.87 mV, transistors 300.26 mV) | tt | model and schematic with extracted amplifier and trim DAC |
 | full calibration to cal_done | at most 1024 cycles | 994.75 | every corner | model |
-| in-band SNDR at -6 dBFS | at least 76 dB (stretch 84 dB) | 80.22 dB (83.24 at tt, 84.14 at ss_cold) | ff_hot | model |
+| in-band SNDR at -6 dBFS | at least 76 dB (stretch 84 dB) | 80.40 dB (83.25 at tt, 84.29 at ss_cold) | ff_hot | model |
 
 The same records with every noise source and error set to zero give 92.35, 92.59 and 93.78 dB at
 tt, ss_cold and ff_hot (model), so the 84 dB stretch is missed at tt and ff_hot, where the
@@ -64,8 +64,10 @@ amplifier's flicker noise from .noise sets the figure.
 
 In their own configurations, in the same run, both drawn cells pass the kit's DRC with no error
 and match their schematics in LVS, and each configuration's layout fault and the start-up fault
-were caught. The planted bias slip that should move the SNDR stops the model bench before the model
-runs, so it is listed as pending. That `.ci/run` took 62 minutes on 8 cores (SIGNOFF OPEN), over its 50-minute aim, because a whole-circuit cycle still costs about 9 s under load (mod_run's 256 cycles took 37 to 39 minutes).
+were caught, as was the circuit fault that moves the SNDR (the DAC's level +1 pass gate without
+its PMOS, which the model bench measures to a failing SNDR at ss_cold). That `.ci/run` took 49.5
+minutes on 8 cores (SIGNOFF OPEN, exit 0): mod_run's 256 cycles took 30 to 32 minutes a run, about
+7.2 s a cycle with eight runs side by side.
 
 The logic's bench and flow, the logic fault, make cal and make datasheet, and the datasheet are not
 built yet, and signoff/pending lists them.
