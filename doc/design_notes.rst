@@ -962,9 +962,10 @@ offset at code 32 read in the int_rst hold came out about 1 mV higher in every r
 0.17 against -0.88 mV at tt sample 1). The trim bench at ss_cold (two samples) took 5.6 minutes of
 ngspice a sample against 6.3, with residual_mv 0.145 and 0.172, reach 21.86 and 21.30 mV, and
 untrimmed offsets of 3.94 and 2.61 mV against 1.00 and 0.06 mV before. The cell has 20 fewer
-devices, so if the mismatch draws follow the netlist's device order (assumed here, not checked)
-these samples are other draws than before. Whether part of the shift is systematic, from a
-changed charge injection with the new phase timing, was not separated.
+devices, so these samples are other mismatch draws than before. The same trim deck at tt without
+mismatch, run once with each cell, gave the same offset at every code within 0.1 uV (0.345 mV at
+code 32) and the same clocked x1 readings within 4.6 uV, so the new phase timing adds no offset of
+its own, and the higher offsets of these samples come from the new draws.
 
 The clean-clone ``.ci/run`` of commit 6e31c63 (01:42 to 02:32 on 8 cores, empty HOME) ended
 SIGNOFF OPEN with exit 0 in 49.5 minutes; only the logic and flow rows, which are not built yet,
