@@ -101,12 +101,11 @@ schematic unless a row says otherwise.
      - serious
      - Leaner clock generator, ``xtrtol=7 rshunt=1e12 method=trap``, a 5 ns step cap and KLU, each
        checked against the slow settings on the same 40 cycles; run lengths cut to T_RST and what
-       the rows need.
-     - The design notes record each check, the time per cycle (7.6 to 8.1 s at the three corners
-       in the clean-clone run of commit 009d210, on the extracted amplifier and trim DAC) and CI's
-       time, 67 minutes on 8 cores, which is still over its 60 minutes. At reltol 3e-4 CI took 38
-       to 44 minutes, but a run stalled at a clock edge about once in 1400 cycles, so the decks are
-       back at 1e-4 and L2 stays open.
+       the rows need. Later a clock generator with fewer gate stages (58 MOS against 78).
+     - The design notes record each check and each CI's time. Looser solver settings (reltol 3e-4,
+       chgtol 1e-13 with KLU or Sparse) stalled at clock edges and are not used. The clean-clone
+       run of commit 6e31c63 took 49.5 minutes on 8 cores, with mod_run at about 7.2 s a cycle on
+       the extracted amplifier and trim DAC.
    * - L3
      - At the start of phase 2, x1 steps the wrong way before it settles.
      - moderate
