@@ -974,6 +974,7 @@ mod_tt 29 minutes, a trim sample 4 to 5 minutes, the model bench 5 to 8 minutes 
 5.4 minutes a corner and settle 4.2 minutes. The cendel spec benches took 43.4 minutes and its
 faults 5.4. Every bench's time-out stays at least 2.5 times its time there (mod_run 100 minutes
 against 32, mod_tt 90 against 29, trim 18 against 5, model 30 against 8, settle 40 against 4.2,
-ota_ac 30 against 5.4). Under the DAC fault sndr fell to 37.06 dB at ss_cold (82.47 at tt, 79.37 at ff_hot), so the
+ota_ac 30 against 5.4). The run used 363 core-minutes (user time) of the 396 that 49.5 minutes on
+8 cores hold, and mod_run at tt took about 7.1 s a cycle. Under the DAC fault sndr fell to 37.06 dB at ss_cold (82.47 at tt, 79.37 at ff_hot), so the
 faults check passed. On a
 machine two times slower the same run would take about 100 minutes, inside CI's 120.

@@ -60,7 +60,9 @@ is an estimate from .noise.
 
 The same records with every noise source and error set to zero give 92.35, 92.59 and 93.78 dB at
 tt, ss_cold and ff_hot (model), so the 84 dB stretch is missed at tt and ff_hot, where the
-amplifier's flicker noise from .noise sets the figure.
+amplifier's flicker noise from .noise sets the figure. doc/cendel_spectrum.png is the ff_hot
+record's spectrum from `make sndr` on commit 05a310a (model, 80.40 dB, the same figures at all three
+corners as the CI run).
 
 In their own configurations, in the same run, both drawn cells pass the kit's DRC with no error
 and match their schematics in LVS, and each configuration's layout fault and the start-up fault
