@@ -241,6 +241,16 @@ it keeps its decoupling. At two crossing corners (``signoff sim benches/crossing
 schematic) everything settled after 15.9 cycles at ss 3.6 V -40 C and 25.9 cycles at ss 3.0 V
 -40 C with bcs resistors and capacitors, so ss_cold stays the slowest.
 
+The trst runs above were made before the amplifier and trim DAC were drawn, the bias resized and
+the DAC's step softened, so they were repeated on the current cells, with the extracted amplifier
+and trim DAC and every other cell from its schematic (``signoff sim signoff/cendel.toml trst
+--corner ss_cold`` and ``signoff sim benches/crossings.toml trst --corner
+ss_hv_cold,ss_passive_bcs``, seven minutes a run). Everything settled 30.91 cycles after the
+supplies at ss_cold, 16.91 at ss 3.6 V -40 C and 25.91 at ss 3.0 V -40 C with bcs resistors and
+capacitors. VCM is the last quantity at all three corners (cycles 29, 15 and 24), and x1 is within
+0.05 mV from cycle 6 or earlier. The settling did not grow, so T_RST stays at 36 cycles, 16% above
+ss_cold.
+
 KLU in the whole-circuit decks
 ------------------------------
 

@@ -212,8 +212,10 @@ Cases from the review of the drawn core
    * - M3
      - T_RST rests on a trst run made before the drawn cells and the resized bias.
      - minor
-     - Not repaired yet: trst on the current cells at ss_cold and the two ss crossings.
-     - make trst, with the logic's bench in the next work.
+     - trst rerun on the current cells (extracted amplifier and trim DAC): 30.91 cycles at ss_cold,
+       16.91 and 25.91 at the two ss crossings, all inside T_RST = 36, which stays.
+     - make trst, and the same bench at ss_hv_cold and ss_passive_bcs from benches/crossings.toml
+       (design notes, Minimum reset time).
    * - M4
      - ota_dc and ota_gain bisect the cmfb hold within 50 mV without checking for a failed op or a
        missed bracket.

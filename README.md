@@ -96,8 +96,9 @@ that everything that failed is listed in signoff/pending.
 
 Hold rst_n low for at least T_RST = 36 clock cycles (14.1 us at 2.56 MHz), with both clocks
 running, after VDDA, VDDD and the reference's common mode are within 1% of their final values. The
-trst bench measured 31.9 cycles at ss_cold, the slowest corner (schematic), and the whole-circuit
-benches release reset at exactly T_RST.
+trst bench measured 30.91 cycles at ss_cold, the slowest corner, and 16.91 and 25.91 cycles at the
+two ss crossing corners (`make trst` and its crossing runs, schematic with the extracted amplifier
+and trim DAC). The whole-circuit benches release reset at exactly T_RST.
 
 ## Layout of the repository
 
