@@ -95,6 +95,8 @@ module cendel_mod;
     integer out_file = 0;
     integer dc_cycles = 0;
     real    vin = 0.0;
+    bit     bench_ready = 1'b0;
+    bit     bench_done = 1'b0;
 
     // loop state
     real    x1 = 0.0;
@@ -578,7 +580,7 @@ module cendel_mod;
         // read the options and the parameter file
         if (!$value$plusargs("params=%s", path)) fail("give +params=FILE");
         if (!$value$plusargs("mode=%s", mode)) mode = "cal";
-        if (mode != "cal" && mode != "sine" && mode != "dc") fail({"unknown mode ", mode});
+        if (mode != "cal" && mode != "sine" && mode != "dc" && mode != "bench") fail({"unknown mode ", mode});
         if ($value$plusargs("seed=%s", text)) seed = $rtoi(to_real("+seed", text));
         ideal = $test$plusargs("ideal");
         load(path);
@@ -629,6 +631,11 @@ module cendel_mod;
             end
             $fclose(out_file);
             $display("model wrote %0d symbols to %s", RECORD, path);
+
+        // bench: a testbench beside the model drives the logic until it sets bench_done
+        end else if (mode == "bench") begin
+            bench_ready = 1'b1;
+            wait (bench_done);
 
         // dc: bypass at a given code with a DC input
         end else begin
