@@ -36,7 +36,7 @@ module cendel_cal_reset_tb;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
-    // one flag a bit, set where the bit is X or Z
+    // flag each output bit that is X or Z
     function automatic logic [OUTPUTS-1:0] unknown_now();
         logic [OUTPUTS-1:0] bits;
         logic [OUTPUTS-1:0] flags;
@@ -45,7 +45,7 @@ module cendel_cal_reset_tb;
         return flags;
     endfunction
 
-    // sample the outputs twice a half period for a number of cycles
+    // sample the outputs twice every half period
     task automatic watch(input string phase, input integer cycles);
         logic [OUTPUTS-1:0] flags;
         flags = '0;

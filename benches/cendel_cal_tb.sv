@@ -33,7 +33,7 @@ module cendel_cal_tb;
         return (value < 0.0) ? -value : value;
     endfunction
 
-    // linear trim transfer, written into the model's table
+    // write the linear trim transfer into the model's table
     task automatic set_transfer(input real o32, input real lsb, input real sign);
         for (int c = 0; c < CODES; c++)
             cendel_mod.trim_offset[c] = 1.0e-3 * offset_mv(o32, lsb, sign, c);
@@ -95,7 +95,7 @@ module cendel_cal_tb;
                          start_code, end_ok);
     endfunction
 
-    // one calibration that must end within bound_mv of zero
+    // calibrate and check that the residual is within bound_mv
     task automatic near_case(input string name, input real o32, input real lsb, input real sign,
                              input real bound);
         bit ok;
@@ -105,7 +105,7 @@ module cendel_cal_tb;
         report(ok, name, "cal", {cal_figures(o32, lsb, sign), $sformatf(" bound_mv %.4f", bound)});
     endtask
 
-    // one calibration that must end far from zero or at a rail
+    // calibrate and check that the code ends far from zero or at a rail
     task automatic far_case(input string name, input real o32, input real lsb, input real sign,
                             input real least);
         bit ok;
@@ -117,7 +117,7 @@ module cendel_cal_tb;
         report(ok, name, "far", {cal_figures(o32, lsb, sign), $sformatf(" least_mv %.4f", least)});
     endtask
 
-    // bypass loads code_in at release and holds it afterwards
+    // check that bypass loads code_in at release and holds it
     task automatic bypass_case(input string name, input integer value);
         logic [5:0] code_in;
         bit ok;
@@ -140,7 +140,7 @@ module cendel_cal_tb;
                                            cendel_mod.cal_short, cendel_mod.int_rst));
     endtask
 
-    // reset during a calibration, then a full calibration from code 32
+    // reset during a calibration, then calibrate again from code 32
     task automatic reset_case(input string name, input real o32, input real lsb, input real sign,
                               input integer at_cycle);
         integer undisturbed;

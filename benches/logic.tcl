@@ -19,7 +19,7 @@ proc logic::point {group o32_mv digits} {
     return [format "%s/%+.${digits}f" $group $o32_mv]
 }
 
-# every case as one line for the testbench: kind, name and four numbers
+# list every case as one line for the testbench: kind, name and four numbers
 proc logic::cases {fine_step_uv} {
     variable lsb_mv
     variable review_lsb_mv
@@ -155,7 +155,7 @@ proc logic::tally {log names misses} {
         dict incr known $name
         incr checks
 
-        # listed cases stay out of the failures while they fail
+        # keep listed cases out of the failures while they fail
         if {$status eq "FAIL"} {
             dict set failed_cases $name 1
             if {[dict exists $misses $name]} {
@@ -166,7 +166,7 @@ proc logic::tally {log names misses} {
             }
         }
 
-        # worst figures of each group
+        # keep the worst figures of each group
         set group [lindex [split $name /] 0]
         dict update groups $group stats {
             dict incr stats checks
