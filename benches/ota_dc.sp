@@ -7,6 +7,10 @@ setplot const
 let lo = 0
 let hi = 0
 let mid = 0
+let elo = 0
+let ehi = 0
+let miss = 0
+let opok = 0
 let ocmt = 0
 let cmt = 0
 let k = 0
@@ -60,27 +64,105 @@ foreach cm 1.75 1.55
   alter rsp = 100meg
   alter rsn = 100meg
   save all
-  let const.lo = const.cmt - 0.05
-  let const.hi = const.cmt + 0.05
+
+  * Bisect within 2 mV of the settled average. Further out a static op can land on a second
+  * solution with the outputs near vdda and the input pair off, and follow it to a false crossing.
+  * A failed op, an unbracketed hold or a reading outside the bracket's own counts as a miss.
+  let const.lo = const.cmt - 0.002
+  let const.hi = const.cmt + 0.002
+  let const.elo = 0
+  let const.ehi = 0
+  let const.miss = 0
+  let const.k = 0
   repeat 18
+
+    * read both ends first, then halve the bracket
     let const.mid = (const.lo + const.hi)/2
-    alter vhold dc = const.mid
-    op
-    let err = (v(x1p)+v(x1n))/2 - const.ocmt
-    if err > 0
-      let const.lo = const.mid
-    else
-      let const.hi = const.mid
+    if const.k = 0
+      let const.mid = const.lo
     end
+    if const.k = 1
+      let const.mid = const.hi
+    end
+    alter vhold dc = const.mid
+
+    * A failed op still makes a plot, but with empty vectors.
+    let const.opok = 0
+    op
+    let found = length(v(x1p))
+    if found = 1
+      let const.opok = 1
+    end
+    let cmfb_v = const.mid
+    if const.opok = 0
+      echo "input common mode $cm V: op failed with cmfb at $&cmfb_v V"
+      let const.miss = 1
+    else
+      let err = (v(x1p)+v(x1n))/2 - const.ocmt
+
+      * check the ends bracket the settled output common mode
+      if const.k = 0
+        let const.elo = err
+        if err <= 0
+          echo "input common mode $cm V: the output common mode is low even with cmfb at $&cmfb_v V"
+          let const.miss = 1
+        end
+      end
+      if const.k = 1
+        let const.ehi = err
+        if err >= 0
+          echo "input common mode $cm V: the output common mode is high even with cmfb at $&cmfb_v V"
+          let const.miss = 1
+        end
+      end
+
+      * move the bracket, and catch a reading that breaks monotony
+      if const.k > 1
+        let outside = 0
+        if err > const.elo
+          let outside = 1
+        end
+        if err < const.ehi
+          let outside = 1
+        end
+        if outside > 0
+          echo "input common mode $cm V: op with cmfb at $&cmfb_v V left the output common mode $&err V off, outside the bracket"
+          let const.miss = 1
+        end
+        if err > 0
+          let const.lo = const.mid
+          let const.elo = err
+        else
+          let const.hi = const.mid
+          let const.ehi = err
+        end
+      end
+    end
+    let const.k = const.k + 1
   end
+
+  * hold the middle and check it
   let const.mid = (const.lo + const.hi)/2
   alter vhold dc = const.mid
+  let const.opok = 0
   op
-  let hold_mv = 1000*(v(cmfb) - const.cmt)
-  let ocm_err_mv = 1000*((v(x1p)+v(x1n))/2 - const.ocmt)
-  let const.ocm0 = (v(x1p)+v(x1n))/2
-  echo "input common mode $cm V: cmfb held $&hold_mv mV from its settled average, output common mode off by $&ocm_err_mv mV"
-  if abs(ocm_err_mv) > 1
+  let found = length(v(x1p))
+  if found = 1
+    let const.opok = 1
+  end
+  if const.opok = 0
+    echo "input common mode $cm V: op failed at the hold"
+    let const.miss = 1
+  else
+    let hold_mv = 1000*(v(cmfb) - const.cmt)
+    let ocm_err_mv = 1000*((v(x1p)+v(x1n))/2 - const.ocmt)
+    let const.ocm0 = (v(x1p)+v(x1n))/2
+    echo "input common mode $cm V: cmfb held $&hold_mv mV from its settled average, output common mode off by $&ocm_err_mv mV"
+    if abs(ocm_err_mv) > 1
+      let const.miss = 1
+    end
+  end
+  if const.miss > 0
     echo "input common mode $cm V: the hold missed the settled output common mode, gain set to 0"
     let const.bad = 1
   end
