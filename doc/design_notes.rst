@@ -402,6 +402,21 @@ schematics of commit 116a920, before the amplifier and the trim DAC were drawn:
      - 86.9
      - 87.8
      - 91.6
+   * - ota_dc gain_min_db, hold search repaired, extracted amplifier
+     - 83.31
+     - 81.06
+     - 82.11
+     - 82.12
+   * - ota_dc iamp_ua, hold search repaired, extracted amplifier
+     - 181.3
+     - 305.5
+     - 206.5
+     - 245.2
+   * - ota_gain gain_min_db, hold search repaired, Magic's netlist
+     - 84.19
+     - 79.55
+     - 82.29
+     - 81.51
    * - settle t_settle_ns
      - 79.0
      - 52.5
@@ -438,6 +453,16 @@ repaired bench gave 73.5 and 90.0 deg at tt, 75.3 and 91.9 deg at ss_cold and 69
 ff_hot (``signoff sim signoff/cendel.toml ota_ac``, extracted amplifier). In a scratch clocked
 transient at ff_lv_hot, both outputs kicked to 3.65 V for 100 ns came back to 1.69 V within ten
 cycles, so the clocked circuit did not hold the second solution.
+
+ota_dc and ota_gain had the same 50 mV bisection with no miss checks, so they now search the hold
+as ota_ac does, and a miss sets gain_min_db to 0. Both ran at the three locked corners and the four
+crossings with the old and the repaired deck (``signoff sim`` with benches/crossings.toml for
+ota_dc, and a scratch configuration that adds the crossings to signoff/cendel_ota.toml for
+ota_gain). Neither deck missed a hold or failed an operating point, every hold lay within 0.05 mV
+of the settled cmfb, and every gain figure was the same to the printed digit. The rows above
+marked "hold search repaired" come from those runs. In scratch copies of the tt deck, a bracket
+moved off the settled value, swapped ends, a reading pushed outside the bracket and a failed
+operating point each printed the miss and set gain_min_db to 0.
 
 The trim bench ran at the four crossings with five samples each (``signoff sim
 benches/crossings.toml trim``, extracted amplifier and trim DAC, with the bias as it was before its

@@ -220,8 +220,11 @@ Cases from the review of the drawn core
      - ota_dc and ota_gain bisect the cmfb hold within 50 mV without checking for a failed op or a
        missed bracket.
      - minor
-     - Not repaired yet: ota_ac's 2 mV bracket and its miss checks.
-     - ota_dc and ota_gain at the crossings, in the next work.
+     - ota_dc and ota_gain bisect the hold within 2 mV, read both ends first, and count a failed
+       op, an unbracketed hold or a reading outside the bracket as a miss that sets gain_min_db
+       to 0.
+     - ota_dc and ota_gain (extracted amplifier) at tt, ss_cold, ff_hot and the four crossings:
+       every hold within 0.05 mV, no miss, gains as before (design notes, Crossing corners).
    * - M5
      - No bench showed the second integrator's amplifier stable.
      - moderate
