@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cendel.toml
 BLOCK_BENCHES := ota_dc ota_ac settle trim_ref startup trim
 
-.PHONY: all rtl tt corners trst model sndr mc crossings ota_layout sim_netlists test check clean
+.PHONY: all rtl tt corners trst cal flow logic_fine datasheet model sndr mc crossings ota_layout sim_netlists test check clean
 
 all: rtl
 
@@ -32,6 +32,16 @@ corners: rtl
 trst: rtl
 	$(SIGNOFF) sim $(CONFIG) trst --corner ss_cold
 
+# whole circuit at tt in bypass at code CODE, 0.3 V DC in
+cal: rtl sim_netlists
+	@test -n "$(CODE)" || { echo "give the trim code: make cal CODE=N"; exit 1; }
+	@rm -rf build/cal
+	-CENDEL_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) mod_tt --corner tt --out build/cal
+	@echo "code $(CODE): the rows above are written for code 32, and the DC error includes the offset at code $(CODE)"
+	@log=build/cal/spec/mod_tt/tt/command.log; \
+	grep -q '^code_read = ' $$log && grep -q '^dc_error_mv = ' $$log || { echo "the cal run printed no figures"; exit 1; }; \
+	grep -h '^\(code_read\|dc_value_mv\|dc_error_mv\|model_dc_value_mv\) =' $$log
+
 # trim rows and the amplifier's offset over 30 mismatch samples at tt
 mc: rtl sim_netlists
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/mc; \
@@ -58,6 +68,21 @@ sndr: model
 	done; \
 	echo "worst corner $$worst, $$least dB"; \
 	python3 model/sndr.py build/model/spec/model/$$worst/record.txt --png doc/cendel_spectrum.png
+
+# the logic bench with its sweeps around the trial codes in 1 uV steps, outside CI (about 5 minutes)
+logic_fine:
+	tclsh benches/logic.tcl --fine-uv 1
+
+# the calibration logic through the stock OpenROAD flow, with its plot
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow
+	cp build/flow/spec/flow/tt/cendel_cal_routed.png doc/cendel_cal_routed.png
+
+# the datasheet's figures from the last sign-off run, RUN=build/signoff by default (gnuplot)
+RUN ?= build/signoff
+
+datasheet: ota_layout
+	tclsh doc/datasheet_plots.tcl $(RUN)
 
 # the drawn amplifier and trim DAC
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -95,6 +120,8 @@ test:
 	tclsh tests/test_ngspice.tcl
 	tclsh tests/test_settle.tcl
 	tclsh tests/test_modelfit.tcl
+	tclsh tests/test_flow.tcl
+	tclsh tests/test_logic.tcl
 
 # what CI runs
 # Start the long cendel run first and run the two drawn cells' configurations beside it, so that

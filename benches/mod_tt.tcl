@@ -1,8 +1,17 @@
-# cendel whole circuit at tt, bypass at code 32, 0.3 V DC in
+# cendel whole circuit in bypass, 0.3 V DC in
 source [file join [file dirname [info script]] lib wholechip.tcl]
 
 set root [pwd]
 cd [ngspice::env SIGNOFF_DIR]
+
+# Take the bypass code from CENDEL_CODE, which make cal sets; sign-off runs leave it at 32.
+set trim_code 32
+if {[info exists ::env(CENDEL_CODE)] && $::env(CENDEL_CODE) ne ""} {
+    set trim_code $::env(CENDEL_CODE)
+    if {![string is integer -strict $trim_code] || $trim_code < 0 || $trim_code > 63} {
+        error "CENDEL_CODE must be a whole number from 0 to 63, got '$trim_code'"
+    }
+}
 
 # conversion window: a sinc2 of M = 96 over 191 symbols from the reset state
 set m 96
@@ -21,8 +30,8 @@ set params_pipe [open |[list sh -c "cd '$root' && exec tclsh benches/model.tcl p
 set ::env(SIGNOFF_DIR) $signoff_dir
 puts "mod_tt: the model's parameters are being measured in $model_dir"
 
-puts "mod_tt: 0.3 V DC, code 32, corner [ngspice::env SIGNOFF_CORNER]"
-wholechip::run [wholechip::deck "cendel mod_tt" $root 0.3 1 32 "" $stop $probes]
+puts "mod_tt: 0.3 V DC, code $trim_code, corner [ngspice::env SIGNOFF_CORNER]"
+wholechip::run [wholechip::deck "cendel mod_tt" $root 0.3 1 $trim_code "" $stop $probes]
 set rows [measure::read_wrdata out.txt [llength $probes]]
 
 # start at the first falling clock edge after int_rst falls
@@ -38,6 +47,7 @@ puts "int_rst low from cycle $start"
 set volts {}
 foreach col {5 6 7 8 9 10} { lappend volts [measure::at $rows $col [wholechip::edge [expr {$start + 1}]]] }
 set code [measure::code $volts $wholechip::threshold]
+if {$code != $trim_code} { error "the trim pins read code $code, not the bypass code $trim_code" }
 
 set symbols [wholechip::symbols $rows 1 2 $start [expr {2 * $m - 1}]]
 set count [measure::sinc2_count $symbols $m]
@@ -77,7 +87,7 @@ if {[catch {exec iverilog -g2012 -o [file join $model_dir cendel_mod.vvp] {*}$so
 }
 set release_ns [expr {1e9 * ($wholechip::release_time - $wholechip::clock_start)}]
 set record [file join $model_dir dc.txt]
-if {[catch {exec vvp -n [file join $model_dir cendel_mod.vvp] +params=$params +mode=dc +code=32 +vin=0.3 \
+if {[catch {exec vvp -n [file join $model_dir cendel_mod.vvp] +params=$params +mode=dc +code=$trim_code +vin=0.3 \
                 +release_ns=$release_ns +cycles=[expr {$first + 2 * $m + 2}] +out=$record +seed=1 2>@1} log]} {
     error "the model failed: $log"
 }

@@ -1,0 +1,115 @@
+# cendel datasheet figures
+
+# read the sign-off run's folders
+set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff"}]
+set corners {tt ss_cold ff_hot}
+set work build/datasheet
+file mkdir $work
+
+proc need {path} {
+    if {![file exists $path]} { error "missing $path: run make check (or the bench) first" }
+    return $path
+}
+
+proc slurp {path} {
+    set f [open [need $path]]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc run_tool {args} {
+    puts "running [join $args]"
+    if {[catch {exec {*}$args 2>@1} output]} { error "[lindex $args 0] failed: $output" }
+    if {$output ne ""} { puts $output }
+}
+
+proc number {name value} {
+    if {![string is double -strict $value]} { error "garbled $name: $value" }
+    return $value
+}
+
+if {[auto_execok gnuplot] eq ""} { error "gnuplot is missing (Debian package gnuplot-nox)" }
+
+# spectrum of the corner with the lowest SNDR
+set worst ""
+foreach corner $corners {
+    set log [file join $run cendel spec model $corner command.log]
+    if {![regexp -line {^sndr_db = (\S+)$} [slurp $log] -> sndr]} { error "no sndr_db in $log" }
+    number sndr_db $sndr
+    puts "$corner: sndr_db = $sndr"
+    if {$worst eq "" || $sndr < $least} { set worst $corner; set least $sndr }
+}
+puts "spectrum of $worst ($least dB)"
+run_tool python3 model/sndr.py [need [file join $run cendel spec model $worst record.txt]] \
+    --png doc/cendel_spectrum.png
+
+# trim transfer of the first mismatch sample at each corner
+set plots {}
+foreach corner $corners {
+    set input [file join $run cendel spec trim ${corner}_sample_1 cal_loop.in]
+    if {![regexp -line {^trim_offset_v (.*)$} [slurp $input] -> values] || [llength $values] != 64} {
+        error "no 64 trim offsets in $input"
+    }
+    set data [file join $work trim_$corner.dat]
+    set f [open $data w]
+    set code 0
+    foreach value $values {
+        puts $f "$code [expr {1e3 * [number trim_offset_v $value]}]"
+        incr code
+    }
+    close $f
+    lappend plots "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.5 title '$corner'"
+}
+set f [open [file join $work trim.gp] w]
+puts $f "set terminal pngcairo size 500,300 font ',9' noenhanced
+set output 'doc/cendel_trim_transfer.png'
+set xlabel 'trim code'
+set ylabel 'input offset (mV)'
+set xrange \[0:63\]
+set grid
+set key top left
+plot [join $plots {, }]"
+close $f
+run_tool gnuplot [file join $work trim.gp]
+
+# least gain over both input common modes against the output, extracted amplifier
+set plots {}
+foreach corner $corners {
+    set log [file join $run cendel_ota spec ota_gain $corner run.log]
+    set least_gain [dict create]
+    foreach {- out gain} [regexp -all -inline -line {output (\S+) mV, gain (\S+) dB} [slurp $log]] {
+        set out [expr {round([number output $out])}]
+        number gain $gain
+        if {![dict exists $least_gain $out] || $gain < [dict get $least_gain $out]} {
+            dict set least_gain $out $gain
+        }
+    }
+    if {[dict size $least_gain] < 3} { error "no gain curve in $log" }
+    set data [file join $work gain_$corner.dat]
+    set f [open $data w]
+    foreach out [lsort -integer [dict keys $least_gain]] { puts $f "$out [dict get $least_gain $out]" }
+    close $f
+    lappend plots "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.5 title '$corner'"
+}
+set f [open [file join $work gain.gp] w]
+puts $f "set terminal pngcairo size 500,300 font ',9' noenhanced
+set output 'doc/cendel_ota_gain.png'
+set xlabel 'differential output (mV)'
+set ylabel 'DC gain (dB)'
+set grid
+set key center right
+plot [join $plots {, }]"
+close $f
+run_tool gnuplot [file join $work gain.gp]
+
+# drawn cells
+run_tool python3 layout/layout_png.py cendel_ota 900
+run_tool python3 layout/layout_png.py cendel_trimdac 1100
+
+# routed logic from the flow bench
+set routed [need [file join $run cendel spec flow tt cendel_cal_routed.png]]
+puts "copying $routed"
+file copy -force $routed doc/cendel_cal_routed.png
+
+puts "datasheet figures written to doc/"

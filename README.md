@@ -92,6 +92,10 @@ that everything that failed is listed in signoff/pending.
 | `make sndr` | the SNDR at each corner and the spectrum plot doc/cendel_spectrum.png |
 | `make mc` | the trim bench over 30 mismatch samples at tt, and the spread of its rows |
 | `make crossings` | each block's shortest bench at the four crossing corners of benches/crossings.toml |
+| `make cal CODE=N` | the whole circuit at tt in bypass at code N with 0.3 V DC in: the DC error and the code read back from the trim pins |
+| `make logic_fine` | the logic bench with its sweeps around the step-1 and step-2 trial codes in 1 uV steps, outside CI (CI runs them in 4 uV steps) |
+| `make flow` | the calibration logic through the kit's stock OpenROAD flow, timed at the slow and fast corners, and doc/cendel_cal_routed.png |
+| `make datasheet` | the datasheet's figures in doc/ from the last sign-off run (RUN=build/signoff by default; needs gnuplot) |
 | `make check` | what CI runs: the logic and layouts built from source, the tests, and `signoff run` on every configuration in signoff/ |
 
 Hold rst_n low for at least T_RST = 36 clock cycles (14.1 us at 2.56 MHz), with both clocks
@@ -110,6 +114,7 @@ and trim DAC). The whole-circuit benches release reset at exactly T_RST.
 | rtl/ | cendel_cal.sv, the calibration logic |
 | model/ | cendel_mod.sv, the real-number model of the modulator in Icarus, and sndr.py, the in-band SNDR of a bitstream (Python with numpy, and matplotlib for the plot) |
 | layout/ | the Magic scripts of the drawn cells, the PNG generator (layout_png.py CELL WIDTH), and the netlist reduction |
+| flow/ | the OpenROAD configuration, constraints and flow script of the calibration logic, with its routed timing and plot scripts |
 | signoff/ | the configurations (cendel, and one for each drawn cell), the copy of the locked limits, and pending |
 | doc/ | design review, design notes, and layout plots |
 | tests/ | tests of the measurement code, the loop model and the netlist reduction; cases/ holds their inputs and faults/ the deliberate test bugs |
