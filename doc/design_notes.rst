@@ -491,6 +491,18 @@ at the same check in the rerun with the resized bias. The trst
 bench ran at two of the crossings (see Minimum reset time), on the schematic, and not at ff_lv_hot
 or ff_passive_wcs.
 
+Both wcs crossings ran again with the one-run trim bench (``signoff sim benches/crossings.toml trim
+--corner ss_hv_cold,ff_passive_wcs --samples 5``, extracted amplifier and trim DAC). ff_passive_wcs
+held every row (reach_high_mv at least 20.51, residual_mv at most 0.44), but four of the five
+ss_hv_cold samples stopped at the code-0 settling check, moving 5.1 to 5.5 uV against 5 uV, while
+no other code's window moved more than 3.3 uV. The code-0 window therefore starts 0.9 us before
+its reading instead of 0.4 us, with the sweep 0.5 us later after the clocked part. Two tt samples
+gave the same figures within 8 uV (reach_low_mv 21.650 against 21.658) in the same time, 5.2 to
+5.4 minutes an ngspice run beside the old bench's 5.3. With the longer window all five ss_hv_cold
+samples ran: sample 2 missed with reach_high_mv 19.07 and reach_low_mv 19.68, and the other four
+held every row (step_max_mv at most 0.695, residual_mv at most 0.30). crossing_trim stays listed
+until the unit current follows a replica of the input pair.
+
 Own offset and the calibration model
 ------------------------------------
 

@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] trimsweep.tcl]
 
 namespace eval trimrun {
     variable window 500e-9
-    variable first_start 400e-9
-    variable sweep_delay 500e-9
+    variable first_start 900e-9
+    variable sweep_delay 1000e-9
     variable average 50e-9
     variable early 100e-9
     # Keep the 5 ns step cap. A 20 ns cap gave the same figures within 1.2 uV in a fifth less
