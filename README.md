@@ -27,28 +27,31 @@ with a separate Cd2 = 0.25 pF DAC branch (c2 = 1, b2 = 1/2), so the noise transf
 
 ## Results
 
-Figures from the sign-off run on a clean clone of commit 6e31c63 (`.ci/run` on 8 cores with an
+doc/datasheet.rst is the user guide: pins, operating conditions, the start-up and calibration
+sequence, results and the main curves.
+
+Figures from the sign-off run on a clean clone of commit 508e22d (`.ci/run` on 8 cores with an
 empty HOME), the worst over the corners (tt, ss_cold, ff_hot) and mismatch samples that each row
 covers. In that run cendel_ota and cendel_trimdac were simulated from their extracted layouts
 (Magic's extraction with fingers and resistor bars merged), and every other cell from its
 schematic, so the source column says "extracted" for a row whose bench holds only drawn cells and
 "schematic with extracted amplifier and trim DAC" otherwise. Model rows come from the real-number
 model with parameters from block simulations made in the same run at the same corner, and its noise
-is an estimate from .noise.
+is an estimate from .noise. Logic rows come from Icarus and from the kit's stock OpenROAD flow.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.59 dB | ff_hot | schematic with extracted amplifier |
+| amplifier DC gain over 1.6 V differential swing | at least 60 dB | 81.59 dB (79.90 dB on Magic's own netlist in the cendel_ota configuration) | ff_hot | schematic with extracted amplifier |
 | phase margin, differential loop, both amplifiers (phase 2, hold, reset) | at least 55 deg | 70.13 deg | ff_hot | schematic with extracted amplifiers |
 | phase margin, CMFB loop, both amplifiers (phase 2, hold, reset) | at least 55 deg | 87.37 deg | ff_hot | schematic with extracted amplifiers |
 | first integrator settling to 0.1% | at most 150 ns | 89.08 ns | ss_cold, 1.75 V input common mode | schematic with extracted amplifier and trim DAC |
 | trim DAC least step (monotonic) | at least 0 mV | 0.668 mV | tt, sample 1 | schematic with extracted amplifier and trim DAC |
 | trim DAC largest step | at most 0.8 mV | 0.741 mV | ss_cold, sample 3 | schematic with extracted amplifier and trim DAC |
-| trim reach below code 32 | at least 20 mV | 21.63 mV | ff_hot, sample 1 | schematic with extracted amplifier and trim DAC |
+| trim reach below code 32 | at least 20 mV | 21.62 mV | ff_hot, sample 1 | schematic with extracted amplifier and trim DAC |
 | trim reach above code 32 | at least 20 mV | 21.00 mV | ff_hot, sample 1 | schematic with extracted amplifier and trim DAC |
 | residual offset at the code that calibration chooses | at most 1 mV (stretch 0.5 mV) | 0.472 mV | ff_hot, sample 4 | schematic with extracted amplifier and trim DAC, one ngspice run a sample, code chosen on the model |
 | amplifier offset beside the input at code 32, before trim | reported | 0.01 to 4.52 mV | 15 samples | schematic with extracted amplifier and trim DAC |
-| trim reference loop phase margin | at least 55 deg | 70.0 deg | ss_cold | schematic with extracted trim DAC |
+| trim reference loop phase margin | at least 55 deg | 70.0 deg (66.37 deg on Magic's own netlist in the cendel_trimdac configuration) | ss_cold | schematic with extracted trim DAC |
 | master bias start-up from its held zero-current state | at most 10 us | 0.436 us | ss_cold | schematic |
 | first two SAR decisions in the right direction | 2 | 2 | all six corner and sample runs | schematic with extracted amplifier and trim DAC |
 | cycles from reset release to the second decision | at most 200 | 194.41 | all six runs | schematic with extracted amplifier and trim DAC |
@@ -56,23 +59,25 @@ is an estimate from .noise.
 | analog supply current while converting | at most 800 uA | 483.0 uA | tt | schematic with extracted amplifier and trim DAC |
 | model against transistors, 0.3 V at tt over 192 cycles | at most 2 mV | 0.39 mV (model 299.87 mV, transistors 300.26 mV) | tt | model and schematic with extracted amplifier and trim DAC |
 | full calibration to cal_done | at most 1024 cycles | 994.75 | every corner | model |
-| in-band SNDR at -6 dBFS | at least 76 dB (stretch 84 dB) | 80.40 dB (83.25 at tt, 84.29 at ss_cold) | ff_hot | model |
+| in-band SNDR at -6 dBFS | at least 76 dB (stretch 84 dB) | 80.40 dB (83.40 at tt, 84.29 at ss_cold) | ff_hot | model |
+| logic bench around the model: failed checks | 0 | 0 of 2290 checks | one run | Icarus, rtl/cendel_cal.sv on the model's ideal loop |
+| logic output bits unknown after reset | 0 | 0 | one run | Icarus |
+| logic after routing: DRC, unrouted and antenna violations | 0 | 0 | one run | stock OpenROAD flow, 604 cells, 7840 um2 |
+| logic worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 18.05 ns (the rst_n bound; clocked paths 165 ns) | slow | routed and extracted logic |
+| logic worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.126 ns | fast | routed and extracted logic |
 
 The same records with every noise source and error set to zero give 92.35, 92.59 and 93.78 dB at
 tt, ss_cold and ff_hot (model), so the 84 dB stretch is missed at tt and ff_hot, where the
 amplifier's flicker noise from .noise sets the figure. doc/cendel_spectrum.png is the ff_hot
-record's spectrum from `make sndr` on commit 05a310a (model, 80.40 dB, the same figures at all three
-corners as the CI run).
+record's spectrum from that run (`make datasheet`, model, 80.40 dB).
 
 In their own configurations, in the same run, both drawn cells pass the kit's DRC with no error
-and match their schematics in LVS, and each configuration's layout fault and the start-up fault
-were caught, as was the circuit fault that moves the SNDR (the DAC's level +1 pass gate without
-its PMOS, which the model bench measures to a failing SNDR at ss_cold). That `.ci/run` took 49.5
-minutes on 8 cores (SIGNOFF OPEN, exit 0): mod_run's 256 cycles took 30 to 32 minutes a run, about
-7.2 s a cycle with eight runs side by side.
-
-The logic's bench and flow, the logic fault, make cal and make datasheet, and the datasheet are not
-built yet, and signoff/pending lists them.
+and match their schematics in LVS. All four kinds of fault were caught: each configuration's layout
+fault, the start-up fault, the circuit fault that moves the SNDR (the DAC's level +1 pass gate
+without its PMOS: 37.06 dB at ss_cold) and the logic fault (the last step's rounding thresholds
+truncated: 12 failed checks). The run ended SIGNOFF PASS on all three configurations, but it took
+62.3 minutes on 8 cores (418 core-minutes of user time), over the 50 minutes that CI is held to.
+signoff/pending lists that with its cause.
 
 ## Using it
 
@@ -116,5 +121,5 @@ and trim DAC). The whole-circuit benches release reset at exactly T_RST.
 | layout/ | the Magic scripts of the drawn cells, the PNG generator (layout_png.py CELL WIDTH), and the netlist reduction |
 | flow/ | the OpenROAD configuration, constraints and flow script of the calibration logic, with its routed timing and plot scripts |
 | signoff/ | the configurations (cendel, and one for each drawn cell), the copy of the locked limits, and pending |
-| doc/ | design review, design notes, and layout plots |
+| doc/ | the datasheet, the design review and the design notes; the datasheet's PNGs are made by `make datasheet` (doc/datasheet_plots.tcl) |
 | tests/ | tests of the measurement code, the loop model and the netlist reduction; cases/ holds their inputs and faults/ the deliberate test bugs |
