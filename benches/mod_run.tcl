@@ -15,7 +15,10 @@ set first_symbol [expr {int($release) + 7}]
 # int_rst and cal_short high, and steps the code through every trial code of the first
 # two steps, so that the offset at each code in force comes from the same mismatch draw.
 set force_cycle [expr {int($release) + 198}]
-set hold 4
+
+# Hold each code for two cycles. x1 is within 1.2 uV of its final value from the first cycle of a
+# hold at every code of two runs with four-cycle holds (ss_cold sample 1, ff_hot sample 2).
+set hold 2
 set trial_codes {16 48 8 24 40 56}
 set vddd [ngspice::env SIGNOFF_VDDD]
 set t_force [wholechip::edge $force_cycle]

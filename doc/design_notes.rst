@@ -1025,3 +1025,68 @@ ota_ac 30 against 5.4). The run used 363 core-minutes (user time) of the 396 tha
 8 cores hold, and mod_run at tt took about 7.1 s a cycle. Under the DAC fault sndr fell to 37.06 dB at ss_cold (82.47 at tt, 79.37 at ff_hot), so the
 faults check passed. On a
 machine two times slower the same run would take about 100 minutes, inside CI's 120.
+
+Calibration logic bench and flow
+--------------------------------
+
+The logic bench (benches/logic.tcl) runs rtl/cendel_cal.sv on the model's loop in Icarus. The
+model's bench mode loads an ideal loop (kT/C off, no amplifier or comparator error) and leaves the
+logic's inputs and the trim transfer to benches/cendel_cal_tb.sv, which writes a linear transfer
+o(c) = o32 + L (c - 32) into the model for each case and checks the code it ends at. A calibrating
+case passes when the residual |o(code)| is at most L/2 plus the last step's sinc2 error, 0.35 +
+0.25 = 0.60 mV at L = 0.70 mV, and cal_done rises within 1024 cycles. The two offsets of the
+review's early-decision case, 12.455 and 1.05 mV at code 32, end at 0.215 and 0.330 mV with
+L = 0.72 mV and at 0.145 and 0.350 mV with L = 0.70 mV. Over the whole trim range in 0.1 mV steps
+the worst case ends 0.500 mV from zero, and the sweeps of +-1.2 mV around the step-1 and step-2
+trial codes give 0.480 and 0.500 mV in 4 uV steps. In 1 uV steps (``make logic_fine``, 7690
+checks, 309 s) they gave no failure and 0.541 mV at o32 = +-11.741 mV, because the chosen code
+flips between neighbours in runs as narrow as 1 uV. CI runs the 4 uV grid to keep the bench near
+1.5 minutes. With the trim polarity reversed every case runs to code 0 or 63 and ends at least
+21.7 mV from zero. Bypass loads code_in bit for bit (a walking one, 101010 and 010101, both rails),
+and a reset in steps 2, 3, 4 and 6 returns the code to 32 at once and restarts to the same code as
+an undisturbed run. Every calibration asserted cal_done 994.75 cycles after reset release. The
+reset test holds rst_n low with every other input unknown and counts the output bits that are X
+or Z, then watches a calibration, a second reset and a bypass release.
+
+The logic fault truncates the last step's rounding thresholds to 2, 8 and 14 counts. Only the fine
+sweeps see it, where 12 cases end 0.612 to 0.672 mV from zero, and the whole-range sweep in 0.1 mV
+steps reaches exactly 0.600 mV, so the fine sweeps stay in CI.
+
+The stock OpenROAD flow (flow/cendel_cal.tcl) places and routes the logic on sg13g2_stdcell at
+390.625 ns with the slow and fast Liberty corners, derates of 0.95 and 1.05 on cells and nets and
+a hold margin of 0.1 ns, then times the routed block in one session a corner. The extraction rules
+of the platform hold one nominal corner, so the session scales the extracted RC by 1.11 at slow and
+0.89 at fast. The block has 604 cells without fill on 7840 um2 at 37% utilisation. The worst setup
+slack, 18.05 ns at slow, is the 20 ns bound on rst_n to the reset pins, and the clocked paths keep
+about 165 ns. The worst hold slack is 0.126 ns at fast, on int_rst's own feedback. The flow's
+``make lvs`` fails as installed and KLayout's DRC is not run on the block, so the violation count is
+the detailed router's DRC, unrouted nets and antenna nets.
+
+CI time with the logic bench and flow
+-------------------------------------
+
+The clean-clone ``.ci/run`` of commit 508e22d (04:39 to 05:41 on 8 cores, empty HOME) ended
+SIGNOFF PASS on all three configurations, with every row met and all five faults caught, but took
+62.3 minutes and 418 core-minutes of user time, against 49.5 minutes and 363 core-minutes for
+6e31c63. Two things added to it:
+
+* The same benches ran 10 to 35% longer than in the run of 6e31c63 on the same machine: mod_run
+  34 to 36 minutes a run against 30 to 32, mod_tt 32 against 29, a trim sample 5 to 6 against 4 to
+  5 and ota_ac 7.3 against 5.4. The logic bench (95 s) and the flow (118 s, two threads) ran in the
+  slot that the model bench frees, and the spec benches took 50 minutes against 43.4.
+* With three faults in the cendel configuration, signoff ran the DAC fault's three model runs two at
+  a time, where it had run all three together beside one other fault, so the faults took 701 s
+  against 326 s. The model bench's pole is its trim run, 5.3 minutes of ngspice.
+
+With 418 core-minutes on 8 cores the run cannot end before about 52 minutes on this machine today,
+so CI needs less work, not a better order. A split of one trim run at tt showed that the ramp and
+the 30 clocked cycles take about 80% of its time and the 64-code sweep 20%. mod_run's holds after
+the second decision are settled within 1.2 uV from their first cycle (ss_cold sample 1 and ff_hot
+sample 2 of this run), so mod_run now holds each trial code for two cycles instead of four, 12
+cycles fewer of 257. Both tt samples with the shorter holds (``signoff sim signoff/cendel.toml
+mod_run --corner tt --samples 2``) gave the same decisions, sar_cycles 194.41 and every offset
+within 0.7 uV of the CI run's. They took 31 minutes a run with only the two of them on the machine,
+7.6 s a cycle, against 7.1 s a cycle with eight runs side by side in the run of 6e31c63, so this
+machine was slower today by more than the load explains. The shorter holds have not been in a CI
+run yet.
+
