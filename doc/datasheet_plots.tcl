@@ -29,6 +29,26 @@ proc number {name value} {
     return $value
 }
 
+# one corner's curve in a gnuplot plot command
+proc curve {data corner} {
+    return "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.5 title '$corner'"
+}
+
+# write a gnuplot script for a small PNG of the curves and run it
+proc plot_png {name png xlabel ylabel settings plots} {
+    set script [file join $::work $name.gp]
+    set f [open $script w]
+    puts $f "set terminal pngcairo size 500,300 font ',9' noenhanced
+set output '$png'
+set xlabel '$xlabel'
+set ylabel '$ylabel'
+$settings
+set grid
+plot [join $plots {, }]"
+    close $f
+    run_tool gnuplot $script
+}
+
 if {[auto_execok gnuplot] eq ""} { error "gnuplot is missing (Debian package gnuplot-nox)" }
 
 # spectrum of the corner with the lowest SNDR
@@ -59,19 +79,10 @@ foreach corner $corners {
         incr code
     }
     close $f
-    lappend plots "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.5 title '$corner'"
+    lappend plots [curve $data $corner]
 }
-set f [open [file join $work trim.gp] w]
-puts $f "set terminal pngcairo size 500,300 font ',9' noenhanced
-set output 'doc/cendel_trim_transfer.png'
-set xlabel 'trim code'
-set ylabel 'input offset (mV)'
-set xrange \[0:63\]
-set grid
-set key top left
-plot [join $plots {, }]"
-close $f
-run_tool gnuplot [file join $work trim.gp]
+plot_png trim doc/cendel_trim_transfer.png "trim code" "input offset (mV)" \
+    "set xrange \[0:63\]\nset key top left" $plots
 
 # least gain over both input common modes against the output, extracted amplifier
 set plots {}
@@ -90,18 +101,9 @@ foreach corner $corners {
     set f [open $data w]
     foreach out [lsort -integer [dict keys $least_gain]] { puts $f "$out [dict get $least_gain $out]" }
     close $f
-    lappend plots "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.5 title '$corner'"
+    lappend plots [curve $data $corner]
 }
-set f [open [file join $work gain.gp] w]
-puts $f "set terminal pngcairo size 500,300 font ',9' noenhanced
-set output 'doc/cendel_ota_gain.png'
-set xlabel 'differential output (mV)'
-set ylabel 'DC gain (dB)'
-set grid
-set key center right
-plot [join $plots {, }]"
-close $f
-run_tool gnuplot [file join $work gain.gp]
+plot_png gain doc/cendel_ota_gain.png "differential output (mV)" "DC gain (dB)" "set key center right" $plots
 
 # drawn cells
 run_tool python3 layout/layout_png.py cendel_ota 900
